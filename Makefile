@@ -1,8 +1,11 @@
 CELLS := kumra_core kumra_ota kumra_startup kumra_leak kumra_trim kumra_mirror
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES := kumra_core kumra_ota kumra_startup kumra_leak kumra_trim
+LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 
-.PHONY: all netlists typical test check clean
+.PHONY: all netlists layout typical test check clean
 
 all: typical
 
@@ -14,6 +17,26 @@ build/xschem/%.spice: xschem/%.sch
 	@rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
+
+# each script runs in build/layout and writes CELL.mag and CELL.gds there
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "no layout for $*"; exit 1; }
+
+layout: $(LAYOUTS) build/layout/kumra_bias.gds
+
+# the top reads the leaves' .mag files from build/layout
+build/layout/kumra_bias.gds: layout/kumra_bias.tcl $(LAYOUTS)
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > kumra_bias.log 2>&1
+	@test -s $@ || { tail -20 build/layout/kumra_bias.log; echo "no layout for kumra_bias"; exit 1; }
+
+# schematic of the drawn top for LVS: the leaves and kumra_bias without its estimated wire loads
+build/kumra_bias/kumra_bias.spice: $(LEAVES:%=build/xschem/%.spice) spice/kumra_bias.spice
+	@mkdir -p build/kumra_bias
+	{ cat $(LEAVES:%=build/xschem/%.spice); grep -v '^cw' spice/kumra_bias.spice; } > $@
 
 typical: netlists
 	signoff sim signoff/kumra.toml func --corner tt

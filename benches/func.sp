@@ -28,13 +28,19 @@ xfe3 load3 load3 sup sup sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd
 
 .option method=gear
 .control
-save i(vmeter) i(vo0) i(vo1) i(vo2) i(vo3)
+save i(vmeter) i(vo0) i(vo1) i(vo2) i(vo3) v(xdut.xbias.xota.tail) v(xdut.xbias.xota.n1) v(xdut.xbias.vx)
 tran 0.1u 150u
 meas tran i0 avg i(vo0) from=130u to=150u
 meas tran i1 avg i(vo1) from=130u to=150u
 meas tran i2 avg i(vo2) from=130u to=150u
 meas tran i3 avg i(vo3) from=130u to=150u
 meas tran isup avg i(vmeter) from=130u to=150u
+
+* drain voltage left to the OTA input pair
+meas tran vtail avg v(xdut.xbias.xota.tail) from=130u to=150u
+meas tran vload avg v(xdut.xbias.xota.n1) from=130u to=150u
+meas tran vout avg v(xdut.xbias.vx) from=130u to=150u
+let vsd = (vtail - max(vload, vout))*1000
 let iout0 = i0*1e9
 let iout1 = i1*1e9
 let iout2 = i2*1e9
@@ -56,5 +62,6 @@ echo "iout_min_na = $&imin"
 echo "iout_max_na = $&imax"
 echo "iout_err_pct = $&err"
 echo "idd_na = $&idd"
+echo "pair_vsd_mv = $&vsd"
 .endc
 .end

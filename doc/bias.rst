@@ -52,16 +52,32 @@ across R1.
 OTA
 ---
 
-kumra_ota is a five-transistor OTA. The pfet_01v8_lvt pair is W = 304 um,
-L = 0.35 um in 38 fingers (106 um2 a side, about 1.5 mV offset sigma), with
-its n-well on VDD. The NMOS load is W = 18 um, L = 2.25 um (W/L 8,
-40 um2). The tail is 22 core units (40 nA). A cap_mim_m3_1 of 70 um x 70 um
-(about 9.8 pF) on the output sets the dominant pole at VX.
+kumra_ota is a five-transistor OTA. The pfet_01v8_lvt pair is W = 100 um,
+L = 0.35 um in 20 fingers (35 um2 a side), with its n-well on VDD. The load
+is nfet_01v8_lvt, W = 45 um, L = 1.15 um (W/L 39, 52 um2). The tail is 28
+core units (51 nA at the typical corner). The output drives VX, where eight
+cap_mim_m3_1 units of 25 um x 25 um (about 10 pF in all) set the dominant
+pole through RZ, six res_high_po_0p35 segments of L = 55 um (about
+0.33 MOhm) in series.
 
-The VG node carries the gates of about 200 units and has only the gm of MPD
-to drive them, so its pole sits near 20 kHz. With core units of L = 8 um the
-loop had 8 degrees of phase margin. L = 4 um halves the gate capacitance and
-the large output capacitor moves the unity-gain frequency to 10 to 30 kHz.
+The pair's drain voltage is the tightest figure of the block. The tail sits
+one pair VSG above VA, and VA falls to about 0.40 V at 125 C, while the
+pair's drains sit one load VGS above VSS. A wide pair in deep weak inversion
+has a negative VSG when hot, so the pair is kept at W/L 286 and the load is
+a low-threshold device at about 0.4 nA per square. MNLS in kumra_core runs
+at nearly the same density (W/L 94 at 60 nA), so VX sits at one load VGS as
+well and both pair devices see the same drain voltage.
+
+The VG node carries the gates of about 250 units and has only the gm of
+MPD to drive them, so its pole sits near 100 kHz, with the VA and VB poles
+close by. RZ places a zero near the loop's 20 to 40 kHz crossover, which
+returns the phase that those poles take.
+
+The smaller pair also sets the block's supply rejection. The pair's gates
+couple to its n-well, and so to VDD, and VA and VB are high-impedance nodes
+at 1 MHz. With the first pair of 106 um2 a side, a third to a half of any
+supply ripple appeared on VA and VB and was rectified by the bipolars. The
+present pair couples about a third as much.
 
 Start-up
 --------

@@ -78,3 +78,41 @@ to settle at tt. The follower, its bias and the capacitor were removed. The
 gate line is now the input's own diode node through its cascode (a
 wide-swing cascode), and the start-up's overdrive of the trim bank charges
 it in a few microseconds. The slow corner settles in 83 us.
+
+OTA pair without drain voltage at fs, 125 C
+-------------------------------------------
+
+At fs, 1.62 V and 125 C the OTA tail sat at 0.296 V, below the pair's gates
+(VA = 0.404 V), and the pair kept 14 mV of drain voltage. The loop gain fell
+below 0 dB, VA - VB reached -18.7 mV and the macro gave 142.7 nA at code 16.
+The pair (W/L 870 at 10 nA a side) ran so deep in weak inversion that its
+VSG turned negative when hot. A low-threshold load alone raised the drain
+voltage to 74 mV, and a series resistor between each mirror branch and its
+bipolar node, which lifted the OTA's inputs by 0.14 V, gained 71 mV but let
+the macro latch at 16 uA at the slow corner, because the lifted inputs leave
+the pair's range at high current. The pair is now W = 100 um (W/L 286), the
+tail 28 units, the load nfet_01v8_lvt at W/L 39 and MNLS nfet_01v8_lvt at
+W/L 94. The pair keeps 110 mV at fs, 1.62 V, 125 C.
+
+Supply ripple rectified through VA and VB
+-----------------------------------------
+
+50 mV peak to peak of 1 MHz ripple on VDD lowered every output by 1.2 % at
+the typical corner. An AC run showed 34 % of the ripple on VA and 47 % on VB,
+coupled through the gate-to-well capacitance of the wide pair, whose n-well
+is on VDD. A capacitor from VG to VDD cut the ripple on the mirror's VSG from
+10 % to 4 % but left VA and VB unchanged, cost 16 degrees of phase margin and
+left the slow corner unable to start. Capacitors of 2 pF from VA and VB to
+VSS removed the shift but cost 18 degrees. The smaller pair of the OTA
+repair couples a third as much, and the shift is now at most 0.36 % (slow
+corner).
+
+Phase margin lost to the faster OTA
+-----------------------------------
+
+With the new pair and 28 tail units the loop crossed at 30 to 40 kHz and
+kept 49 degrees at the fast corner, -20 C. The non-dominant poles at VG, VA
+and VB lie between 60 and 150 kHz. A resistor of about 0.33 MOhm in series
+with the VX capacitor puts a zero near the crossover, and the margin is now
+at least 77 degrees on the schematic at the four corners and three
+temperatures.

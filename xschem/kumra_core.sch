@@ -7,7 +7,7 @@ E {}
 T {unit of every VG copy, W/L 1/4, one bin at every corner} 100 -120 0 0 0.2 0.2 {}
 T {54 units, 100 nA a branch} 100 -100 0 0 0.2 0.2 {}
 T {32 units, 60 nA of level shift} 460 -100 0 0 0.2 0.2 {}
-T {W/L 24 at 60 nA, the OTA load density times 3, so VX sits at a load VGS} 460 140 0 0 0.2 0.2 {}
+T {lvt, W/L 94 at 60 nA, near the OTA load's density, so VX sits at one load VGS} 460 140 0 0 0.2 0.2 {}
 T {1:8, Q2 as separate devices to match the common-centroid array} 100 300 0 0 0.2 0.2 {}
 T {8 x 112.5 um, about 0.9 MOhm, sets the PTAT part} 460 300 0 0 0.2 0.2 {}
 T {134 x 112.5 um each, about 14.7 MOhm, R2/R1 near 16.7 for zero first-order tc} 460 520 0 0 0.2 0.2 {}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 480 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 440 0 0 0 {name=l10 lab=VG}
 C {lab_pin.sym} 480 30 0 1 {name=l11 lab=VG}
 C {lab_pin.sym} 480 0 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=MNLS L=2.25 W=54 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 100 0 0 {name=MNLS L=1.15 W=108 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 70 0 1 {name=l13 lab=VG}
 C {lab_pin.sym} 440 100 0 0 {name=l14 lab=VX}
 C {lab_pin.sym} 480 130 0 1 {name=l15 lab=VSS}
