@@ -4,8 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := kumra_core kumra_ota kumra_startup kumra_leak kumra_trim
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
+JOBS ?= 6
 
-.PHONY: all netlists layout typical test check clean
+.PHONY: all netlists layout typical test check crossings clean
 
 all: typical
 
@@ -48,6 +49,11 @@ check: netlists test
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	signoff run signoff/kumra.toml
+
+# crossings outside the signed-off corners, recorded in doc/crossings.rst, failures too
+crossings: netlists
+	-signoff run crossings/crossings.toml -j $(JOBS)
+	tclsh tools/crossings_record.tcl build/signoff/crossings/spec doc/crossings.rst "run of $$(date -u +%Y-%m-%d) at $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

@@ -158,3 +158,102 @@ Second review
        and the start-up charges it.
      - startup (startup_time at every corner and both ramps),
        func (func_typical_low, func_typical_high)
+
+Review of the first circuit
+---------------------------
+
+The first circuit was run outside the signed-off corners (crossings, the
+skewed corners, supply events, ripple and 300 mismatch samples) and its
+changed parts were read again. Each finding below has a fix in the circuit
+as built and a row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At fs, 1.62 V, 125 C the OTA input pair keeps 14 mV of drain
+       voltage, the loop gain falls below 0 dB and the untrimmed output
+       is 142.7 nA, with +19.8 % of drift after trim.
+     - serious
+     - Pair W/L 286 instead of 870, a low-threshold load and level shift
+       at W/L 39 and 94, and 28 tail units. The pair keeps at least
+       100 mV at every process corner at 125 C and 1.62 V.
+     - the skew corner in the lock, on which every row runs; the
+       project's row pair_headroom (func.pair_vsd_mv) at every corner;
+       the crossings record
+   * - C2
+     - At zero drop across R1 the start-up comparator can hold the
+       start-up device off in some mismatch samples at the slow corner,
+       so the dead zone is a second stable state.
+     - serious
+     - START_C2_FIX
+     - the project's rows startup_dead_slow and startup_dead_skew
+       (startup_dead.startup_vsg_frac with 30 samples)
+   * - C3
+     - A supply dip to 0.4 or 0.6 V at the slow corner takes 135 to
+       179 us to recover, because VX and SG hold their charge.
+     - serious
+     - START_C3_FIX
+     - the project's rows brownout_recovery and brownout_shift at every
+       corner
+   * - C4
+     - The phase margin is 56.4 degrees at worst on the schematic and
+       falls below 55 with 50 % more wire load.
+     - serious
+     - A zero resistor of about 0.33 MOhm in series with the VX
+       capacitor. The margin is at least 77 degrees on the schematic and
+       66 degrees with the drawn leaves extracted.
+     - phase_margin (locked) and the project's phase_margin_design (at
+       least 62 degrees) on the extracted leaves; the crossings record
+   * - C5
+     - The 70 x 70 um MIM on VX cannot be drawn, because the kit's
+       generator clamps a unit to 30 x 30 um.
+     - serious
+     - Eight equal units of 25 x 25 um in the schematic and the layout.
+     - lvs of kumra_ota and of kumra_bias, phase_margin on the
+       extracted leaves
+   * - C6
+     - 50 mV peak to peak of 1 MHz supply ripple lowers every output by
+       0.7 to 1.7 %.
+     - serious
+     - The ripple reached VA and VB through the wide pair's gate-to-well
+       capacitance and was rectified by the bipolars. The smaller pair of
+       C1 couples a third as much, and the shift is at most 0.36 % on
+       the schematic.
+     - the project's row ripple_shift (ripple.shift_pct, at most 0.5 %)
+       at every corner; the crossings record
+   * - C7
+     - A 1 us supply step from 1.62 to 1.98 V fires the start-up again
+       and moves the outputs by 70 to 100 % for tens of microseconds.
+     - minor
+     - START_C7_FIX
+     - the brownout bench's supply step, in brownout_recovery and
+       brownout_shift
+   * - C8
+     - An output held at 0 V lowers the other three by about 17 % while
+       it is held.
+     - minor
+     - None in this circuit. The cascode bias leg is shared by the four
+       outputs.
+     - a figure in the datasheet, which is not built yet (listed in
+       signoff/pending)
+   * - C9
+     - The start-up time is 82 to 104 us at some corners and crossings,
+       and the gate line is charged by the trim current.
+     - minor
+     - START_C9_FIX
+     - startup_time (locked, at most 100 us) and the crossings record
+       (startup_time_design, at most 75 us)
+   * - C10
+     - The leaf schematics are device lists with net labels, so the
+       topology cannot be read from the drawing.
+     - minor
+     - Not done yet. The redraw comes with the datasheet's schematic
+       figures.
+     - listed in signoff/pending

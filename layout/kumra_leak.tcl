@@ -69,12 +69,16 @@ set vss_y 0.15
 set vdd_y 12.995
 set height 13.34
 
+# start-up replica, the same device as MSU in kumra_startup
+set startup_w 0.42
+set startup_l 8
+
 file delete -force kumra_leak.mag
 load kumra_leak
 catch {cellname delete (UNNAMED)}
 set switch [device sky130_fd_pr__pfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0 viagate 0]
 # drain (COLLECTX) on the left contact, source on the right, as the start-up device
-set startup [device sky130_fd_pr__pfet_01v8 w 1 l 2 nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0]
+set startup [device sky130_fd_pr__pfet_01v8 w $startup_w l $startup_l nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0]
 # cascode on the left finger, lower device on the right, sharing the middle diffusion
 set stack [device sky130_fd_pr__nfet_01v8 w 0.42 l 8 nf 2 guard 0 topc 1 botc 0 viagate 0 polycov 80]
 load kumra_leak
@@ -154,18 +158,24 @@ strap [expr {$riser_x - 0.085}] 0.51 [expr {$riser_x + 0.085}] [expr {$lower_rin
 strap [expr {$riser_x - 0.085}] [expr {$upper_ring_bottom + 0.04}] [expr {$riser_x + 0.085}] [expr {$vdd_y - 0.3}]
 rect m1 [expr {$riser_x - 0.115}] 0.3 [expr {$riser_x + 0.115}] [expr {$vdd_y - 0.3}]
 
-# start-up replica at the east end, between the mirrors
-set startup_x [expr {$width - 2.38}]
+# start-up replica at the east end, between the mirrors, gate and source on
+# an n-tap bar above it. Its gate contact is centred 0.35 um above the device
+# origin, which holds for W = 0.42 only.
+set startup_sd [expr {$startup_l / 2.0 + 0.145}]
+set startup_x [expr {$width - 3.9 - $startup_sd}]
 set startup_y 6.35
+set startup_gate [expr {$startup_y + 0.35}]
 place $startup MRX $startup_x $startup_y
 set startup_tap_y [expr {$startup_y + 0.95}]
-tap_bar nsd nsc [expr {$startup_x - 1.4}] $startup_tap_y [expr {$startup_x + 1.4}] [expr {$startup_tap_y + 0.29}]
-rect li [expr {$startup_x - 0.3}] [expr {$startup_y + 0.555}] [expr {$startup_x + 0.3}] [expr {$startup_tap_y + 0.2}]
-rect li [expr {$startup_x + 1.06}] [expr {$startup_y + 0.3}] [expr {$startup_x + 1.23}] [expr {$startup_tap_y + 0.2}]
-rect li [expr {$startup_x + 0.9}] [expr {$startup_y + 0.555}] [expr {$startup_x + 1.23}] [expr {$startup_y + 0.725}]
-rect nwell [expr {$startup_x - 1.58}] [expr {$startup_y - 1.0}] [expr {$startup_x + 1.58}] [expr {$startup_tap_y + 0.47}]
+set startup_tap_x1 [expr {$startup_x - $startup_sd - 0.25}]
+set startup_tap_x2 [expr {$startup_x + $startup_sd + 0.25}]
+tap_bar nsd nsc $startup_tap_x1 $startup_tap_y $startup_tap_x2 [expr {$startup_tap_y + 0.29}]
+rect li [expr {$startup_x - 0.3}] [expr {$startup_gate - 0.085}] [expr {$startup_x + 0.3}] [expr {$startup_tap_y + 0.2}]
+rect li [expr {$startup_x + $startup_sd - 0.085}] [expr {$startup_y - 0.1}] [expr {$startup_x + $startup_sd + 0.085}] [expr {$startup_tap_y + 0.2}]
+rect li [expr {$startup_x + $startup_l / 2.0 - 0.1}] [expr {$startup_gate - 0.085}] [expr {$startup_x + $startup_sd + 0.085}] [expr {$startup_gate + 0.085}]
+rect nwell [expr {$startup_tap_x1 - 0.18}] [expr {$startup_y - 0.75}] [expr {$startup_tap_x2 + 0.18}] [expr {$startup_tap_y + 0.47}]
 set startup_tap_mid [expr {$startup_tap_y + 0.145}]
-strap [expr {$startup_x - 0.1}] [expr {$startup_tap_mid - 0.085}] [expr {$startup_x + 1.3}] [expr {$startup_tap_mid + 0.085}]
+strap [expr {$startup_x - 0.8}] [expr {$startup_tap_mid - 0.085}] [expr {$startup_x + 0.8}] [expr {$startup_tap_mid + 0.085}]
 via1 [expr {$startup_x + 0.4}] $startup_tap_mid v
 via1 [expr {$startup_x + 0.4}] $vdd_y v
 rect m2 [expr {$startup_x + 0.27}] $startup_tap_mid [expr {$startup_x + 0.53}] $vdd_y
@@ -179,12 +189,16 @@ pin IOUT m2 0.0 [expr {$iout_y - 0.13}] 0.3 [expr {$iout_y + 0.13}] 4
 # replica drains (COLLECT) straight down onto the input drain
 rect m1 [expr {$replica_x + 0.28}] [expr {$iout_mirror_y + 0.6}] [expr {$replica_x + 0.51}] [expr {$top_bit + 0.03}]
 
-# start-up replica drain (COLLECTX) up to the input drain of the VX mirror
-set startup_drain_x [expr {$startup_x - 1.145}]
+# start-up replica drain (COLLECTX) under the device and up to the input
+# drain of the VX mirror, east of the mirror's middle contacts
+set startup_drain_x [expr {$startup_x - $startup_sd}]
+set collect_x [expr {$width - 3.525}]
 set vx_drain_x [expr {$mirror_x + 8.29}]
 set vx_upper_y [expr {$vx_mirror_y + 0.66}]
-rect m1 [expr {$startup_drain_x - 0.115}] [expr {$startup_y - 0.3}] [expr {$startup_drain_x + 0.115}] [expr {$vx_upper_y + 0.3}]
-rect m1 [expr {$startup_drain_x - 0.115}] [expr {$vx_upper_y + 0.05}] [expr {$vx_drain_x + 0.115}] [expr {$vx_upper_y + 0.3}]
+rect m1 [expr {$startup_drain_x - 0.115}] [expr {$startup_y - 0.95}] [expr {$startup_drain_x + 0.115}] [expr {$startup_y - 0.1}]
+rect m1 [expr {$startup_drain_x - 0.115}] [expr {$startup_y - 0.95}] [expr {$collect_x + 0.115}] [expr {$startup_y - 0.67}]
+rect m1 [expr {$collect_x - 0.115}] [expr {$startup_y - 0.95}] [expr {$collect_x + 0.115}] [expr {$vx_upper_y + 0.3}]
+rect m1 [expr {$collect_x - 0.115}] [expr {$vx_upper_y + 0.05}] [expr {$vx_drain_x + 0.115}] [expr {$vx_upper_y + 0.3}]
 
 # VX leaves by the north edge
 set vx_y [expr {$vx_mirror_y - 0.155}]

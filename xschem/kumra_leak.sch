@@ -67,7 +67,7 @@ C {lab_pin.sym} 480 450 0 0 {name=l34 lab=STACK}
 C {lab_pin.sym} 520 480 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 520 450 0 1 {name=l36 lab=VSS}
 T {as mnb1, cascoded by mnc2 to the drain voltage of mnb1} 580 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=MRX L=2 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=MRX L=8 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 220 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 880 250 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} 920 280 0 1 {name=l39 lab=COLLECTX}

@@ -1,0 +1,657 @@
+# unit devices
+set pu_w 1
+set pu_l 4
+set nu_w 1
+set nu_l 8
+
+# unit counts, gate net and drain net
+set vg_units {{MTS VG TS 8} {MSP VG SG 32} {MKB VG DB 2} {MKE VG DE 2}}
+set dg_units {{MPG DG DG 8} {MPO DG QB 8}}
+set pair_units {{MPB VB DB 8} {MPE VE DE 5}}
+set nmos_units {{MNB DB DB 4} {MNG DB DG 4} {MNE DE DE 4} {MNF DE QB 4}}
+set pmos_cols 4
+set nmos_cols 2
+
+# small devices
+set msu_w 0.42
+set msu_l 8
+set mi2n_w 0.42
+set mi2n_l 1
+set mrq_w 0.42
+set mrq_l 1
+set mrl_w 0.42
+set mrl_l 8
+set mpm_w 1
+set mpm_l 1
+set mpx_w 2
+set mpx_l 0.5
+
+# capacitors, W and L in um
+set cm_size 10
+set cqb_size 2
+
+# resistor chains
+set seg_l 112.5
+set rsu_count 27
+set rsg_count 6
+set seg_dummies 2
+
+drc off
+crashbackups stop
+units internal
+snap internal
+
+# helpers, coordinates in um (Magic's internal unit is 5 nm here)
+
+proc internal {value} { return [expr {int(round($value * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc place {cell name x y} {
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
+    select cell [getcell $cell child 0 0 parent [internal $x] [internal $y]]
+    identify $name
+}
+
+proc device {name args} {
+    return [magic::gencell_makecell sky130::$name {*}$args]
+}
+
+# half width and height of a generated cell, from its ring centre lines
+proc half_size {cell} {
+    set bbox [cellname list property $cell FIXED_BBOX]
+    return [list [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 400.0}] \
+        [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 400.0}]]
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+    label $name c $layer
+    port make $index
+}
+
+# via1 with metal1 and metal2 landings 0.32 long across (h) or along (v) y
+proc via1 {x y {direction h}} {
+    set dx [expr {$direction eq "h" ? 0.16 : 0.13}]
+    set dy [expr {$direction eq "h" ? 0.13 : 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect m2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+# local interconnect up to metal2 on a spot of li
+proc li_via {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via1 $x $y
+}
+
+# metal2 up to metal4
+proc via_stack {x y} {
+    foreach layer {m2 m3 m4} {
+        rect $layer [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    }
+    rect via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+# horizontal and vertical metal2 runs 0.28 wide
+proc hrun {x1 x2 y} { rect m2 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}] }
+proc vrun {x y1 y2} { rect m2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2 }
+
+# tap diffusion 0.29 wide with a contact strip, local interconnect and metal1 along it
+proc tap_bar {diffusion contact x1 y1 x2 y2} {
+    rect $diffusion $x1 $y1 $x2 $y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 [expr {$x1 + 0.14}] [expr {$y - 0.145}] [expr {$x2 - 0.14}] [expr {$y + 0.145}]
+}
+
+# contacts and metal1 along a vertical ring side
+proc ring_side {x y1 y2 {m1_lo ""} {m1_hi ""}} {
+    if {$m1_lo eq ""} { set m1_lo $y1 }
+    if {$m1_hi eq ""} { set m1_hi $y2 }
+    rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
+    rect m1 [expr {$x - 0.145}] $m1_lo [expr {$x + 0.145}] $m1_hi
+}
+
+file delete -force kumra_startup.mag
+load kumra_startup
+catch {cellname delete (UNNAMED)}
+
+# device cells
+
+set seg_count [expr {2 * $seg_dummies + $rsu_count + $rsg_count}]
+set pu_cell [device sky130_fd_pr__pfet_01v8 w $pu_w l $pu_l nf 1 guard 1]
+set nu_cell [device sky130_fd_pr__nfet_01v8 w $nu_w l $nu_l nf 1 guard 1]
+# MSU and MSR as the replica MRX in kumra_leak: drain on the left contact, gate contact on top
+set msu_cell [device sky130_fd_pr__pfet_01v8 w $msu_w l $msu_l nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0]
+set mi2n_cell [device sky130_fd_pr__nfet_01v8 w $mi2n_w l $mi2n_l nf 1 guard 1]
+set mrq_cell [device sky130_fd_pr__nfet_01v8 w $mrq_w l $mrq_l nf 1 guard 1]
+set mrl_cell [device sky130_fd_pr__nfet_01v8 w $mrl_w l $mrl_l nf 1 guard 1]
+set mpm_cell [device sky130_fd_pr__pfet_01v8_lvt w $mpm_w l $mpm_l nf 1 guard 1]
+set mpx_cell [device sky130_fd_pr__pfet_01v8_lvt w $mpx_w l $mpx_l nf 1 guard 1]
+set cm_cell [device sky130_fd_pr__cap_mim_m3_1 w $cm_size l $cm_size nx 1 ny 1]
+set cqb_cell [device sky130_fd_pr__cap_mim_m3_1 w $cqb_size l $cqb_size nx 1 ny 1]
+set res_cell [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $seg_l nx $seg_count guard 1]
+load kumra_startup
+
+lassign [half_size $pu_cell] pu_hx pu_hy
+lassign [half_size $nu_cell] nu_hx nu_hy
+lassign [half_size $mi2n_cell] mi2n_hx mi2n_hy
+lassign [half_size $mrq_cell] mrq_hx mrq_hy
+lassign [half_size $mrl_cell] mrl_hx mrl_hy
+lassign [half_size $mpm_cell] mpm_hx mpm_hy
+lassign [half_size $mpx_cell] mpx_hx mpx_hy
+lassign [half_size $res_cell] ring_x ring_y
+
+# floorplan: unit arrays in a column on the left, nets gathered on vertical
+# metal1 buses in a channel east of them, resistor bank along the east edge
+
+set strap 1.6
+set array_x 2.4
+set left_bus(VE) 0.6
+set left_bus(VB) 1.4
+set left_bus(VG) 0.6
+set nmos_right [expr {$array_x + ($nmos_cols + 2) * 2 * $nu_hx}]
+set pmos_right [expr {$array_x + ($pmos_cols + 2) * 2 * $pu_hx}]
+set channel_x [expr {max($nmos_right, $pmos_right) + 1.1}]
+set bus_nets {TS DB DE DG QB SG SU RS}
+set i 0
+foreach net $bus_nets {
+    set bus($net) [expr {$channel_x + 0.8 * $i}]
+    incr i
+}
+set bank_left [expr {$bus(RS) + 1.4}]
+set bank_x [expr {$bank_left + $ring_x}]
+set bank_bottom 4.3
+set bank_y [expr {$bank_bottom + $ring_y}]
+set width [expr {ceil(($bank_x + $ring_x + 0.6) * 10.0) / 10.0}]
+# SU leaves the bank at the top when RSU has an odd count of segments
+set su_side [expr {$rsu_count % 2 ? 1 : -1}]
+set vdd_lo [expr {$bank_y + $ring_y + ($su_side > 0 ? 1.3 : 0.5)}]
+set height [expr {$vdd_lo + $strap}]
+
+set track(RS) 2.4
+set track(SU) [expr {$su_side > 0 ? $bank_y + $ring_y + 0.65 : 3.0}]
+set track(VX) 3.6
+
+# top rows: MPM and MPX, then MSR and MSU under the VDD strap, small NMOS below
+set su_y [expr {$vdd_lo - 1.0}]
+set su_x [expr {$channel_x - 5.6}]
+set sr_x [expr {$su_x - 9.2}]
+set m_y [expr {$vdd_lo - 0.5 - 2 * $mpx_hy}]
+set mpm_x [expr {$array_x + 2.8}]
+set mpx_x [expr {$mpm_x + $mpm_hx + $mpx_hx + 0.6}]
+set n_y [expr {$m_y - $mpx_hy - 1.4 - $mrl_hy}]
+set mrl_x [expr {$mpx_x + $mpx_hx + 1.8 + $mrl_hx}]
+set mrq_x [expr {$mrl_x + $mrl_hx + 0.6 + $mrq_hx}]
+set mi2n_x [expr {$mrq_x + $mrq_hx + 0.6 + $mi2n_hx}]
+
+# row planner: units interleaved by lag, or filled in order when that puts
+# more than two gate nets or two drain nets in a row
+
+proc row_nets {row} {
+    set gates {}
+    set drains {}
+    foreach slot $row {
+        if {$slot eq "dummy"} { continue }
+        lassign $slot name gate drain
+        if {[lsearch $gates $gate] < 0} { lappend gates $gate }
+        if {$gate ne $drain && [lsearch $drains $drain] < 0} { lappend drains $drain }
+    }
+    return [list $gates $drains]
+}
+
+proc rows_fit {rows} {
+    foreach row $rows {
+        lassign [row_nets $row] gates drains
+        if {[llength $gates] > 2 || [llength $drains] > 2} { return 0 }
+    }
+    return 1
+}
+
+proc chunk {sequence cols} {
+    set rows {}
+    while {[llength $sequence] % $cols} { lappend sequence dummy }
+    for {set i 0} {$i < [llength $sequence]} {incr i $cols} {
+        lappend rows [lrange $sequence $i [expr {$i + $cols - 1}]]
+    }
+    return $rows
+}
+
+# the middle two rows of every four are mirrored, which puts the units of
+# each mirror pair on both columns of the array
+proc mirror_rows {rows} {
+    set out {}
+    set r 0
+    foreach row $rows {
+        if {($r / 2) % 2} { set row [lreverse $row] }
+        lappend out $row
+        incr r
+    }
+    return $out
+}
+
+proc plan {units cols} {
+    set total 0
+    foreach unit $units { incr total [lindex $unit 3] }
+    foreach unit $units { set placed([lindex $unit 0]) 0 }
+    set sequence {}
+    for {set i 0} {$i < $total} {incr i} {
+        set best ""
+        foreach unit $units {
+            lassign $unit name gate drain count
+            set lag [expr {double($count) * ($i + 1) / $total - $placed($name)}]
+            if {$placed($name) < $count && ($best eq "" || $lag > $best_lag + 1e-9)} {
+                set best $unit
+                set best_lag $lag
+            }
+        }
+        incr placed([lindex $best 0])
+        lappend sequence [lrange $best 0 2]
+    }
+    set rows [chunk $sequence $cols]
+    if {[rows_fit $rows]} { return [mirror_rows $rows] }
+
+    set sequence {}
+    foreach unit $units {
+        for {set k 0} {$k < [lindex $unit 3]} {incr k} { lappend sequence [lrange $unit 0 2] }
+    }
+    set rows [chunk $sequence $cols]
+    if {![rows_fit $rows]} { error "no row plan with two gate and two drain nets a row for $units" }
+    return [mirror_rows $rows]
+}
+
+# one array of guarded units, dummies at both ends of every row. Sources go
+# to the ring in li. Each row carries a gate track over the top gate contacts
+# and one under the bottom ones, and two drain tracks. A track on VG, VB or VE
+# runs west to its bus at the left edge, any other east into the channel.
+
+set left_nets {VG VB VE}
+set bus_points [dict create]
+
+proc array_rows {rows x0 y0 hx hy cell gate_y tag} {
+    global left_nets left_bus bus bus_points first_track
+    set pitch_x [expr {2 * $hx}]
+    set pitch_y [expr {2 * $hy}]
+    set sd [expr {$hx - 0.57}]
+    set r 0
+    foreach row $rows {
+        set yc [expr {$y0 + ($r + 0.5) * $pitch_y}]
+        lassign [row_nets $row] gates drains
+        set gate_track([lindex $gates 0]) [expr {$yc + $gate_y}]
+        set gate_side([lindex $gates 0]) 1
+        if {[llength $gates] > 1} {
+            set gate_track([lindex $gates 1]) [expr {$yc - $gate_y}]
+            set gate_side([lindex $gates 1]) -1
+        }
+        set drain_track([lindex $drains 0]) [expr {$yc + 0.25}]
+        if {[llength $drains] > 1} { set drain_track([lindex $drains 1]) [expr {$yc - 0.25}] }
+        set slots [concat dummy $row dummy]
+        set c 0
+        foreach slot $slots {
+            set xc [expr {$x0 + ($c + 0.5) * $pitch_x}]
+            place $cell $tag${r}_$c $xc $yc
+            rect li [expr {$xc - $hx}] [expr {$yc - 0.1}] [expr {$xc - $sd + 0.045}] [expr {$yc + 0.1}]
+            if {$slot eq "dummy"} {
+                rect li [expr {$xc + $sd - 0.045}] [expr {$yc - 0.1}] [expr {$xc + $hx}] [expr {$yc + 0.1}]
+                rect li [expr {$xc - 0.2}] [expr {$yc + $gate_y}] [expr {$xc + 0.2}] [expr {$yc + $hy}]
+            } else {
+                lassign $slot name gate drain
+                set side $gate_side($gate)
+                set gy $gate_track($gate)
+                via1 $xc $gy
+                lappend xs($gy) $xc
+                set track_net($gy) $gate
+                if {$gate eq $drain} {
+                    rect m1 [expr {$xc + $sd - 0.445}] [expr {$yc + $side * 0.3}] \
+                        [expr {$xc + $sd + 0.115}] [expr {$yc + $side * ($gate_y + 0.115)}]
+                } else {
+                    set dy $drain_track($drain)
+                    via1 [expr {$xc + $sd}] $dy v
+                    lappend xs($dy) [expr {$xc + $sd}]
+                    set track_net($dy) $drain
+                }
+            }
+            incr c
+        }
+        foreach y [array names xs] {
+            set net $track_net($y)
+            set lo [expr {[tcl::mathfunc::min {*}$xs($y)] - 0.16}]
+            set hi [expr {[tcl::mathfunc::max {*}$xs($y)] + 0.16}]
+            if {[lsearch $left_nets $net] >= 0} {
+                set x $left_bus($net)
+                if {![info exists first_track($net)]} {
+                    set first_track($net) $y
+                    set x 0
+                }
+                hrun $x $hi $y
+                via1 $left_bus($net) $y
+                dict lappend bus_points $net $y
+            } else {
+                hrun $lo [expr {$bus($net) + 0.16}] $y
+                via1 $bus($net) $y
+                dict lappend bus_points $net $y
+            }
+        }
+        array unset xs
+        array unset track_net
+        array unset gate_track
+        array unset gate_side
+        array unset drain_track
+        incr r
+    }
+    return [expr {$y0 + [llength $rows] * $pitch_y}]
+}
+
+# supply straps, metal2 and the pins at the west end
+
+rect m1 0 0 $width $strap
+rect m1 0 $vdd_lo $width $height
+foreach y [list [expr {$strap / 2.0}] [expr {$vdd_lo + $strap / 2.0}]] {
+    rect m2 0 [expr {$y - 0.7}] 3.0 [expr {$y + 0.7}]
+    rect via1 0.3 [expr {$y - 0.5}] 2.7 [expr {$y + 0.5}]
+}
+pin VDD m2 0 $vdd_lo 3.0 $height 1
+pin VSS m2 0 0 3.0 $strap 2
+
+# NMOS mirror units on VSS
+
+set nmos_y0 4.6
+set nmos_rows [plan $nmos_units $nmos_cols]
+set nmos_top [array_rows $nmos_rows $array_x $nmos_y0 $nu_hx $nu_hy $nu_cell [expr {$nu_w / 2.0 + 0.275}] MN]
+ring_side $array_x $nmos_y0 $nmos_top 0 $nmos_top
+ring_side $nmos_right $nmos_y0 $nmos_top 0 $nmos_top
+
+# comparator pair, n-well and ring on TS
+
+set pair_y0 [expr {$nmos_top + 1.8}]
+set pair_rows [plan $pair_units $pmos_cols]
+set pair_top [array_rows $pair_rows $array_x $pair_y0 $pu_hx $pu_hy $pu_cell [expr {$pu_w / 2.0 + 0.32}] MP]
+ring_side $pmos_right $pair_y0 $pair_top $pair_y0 [expr {$pair_top + 0.16}]
+via1 $pmos_right $pair_top
+hrun $pmos_right [expr {$bus(TS) + 0.16}] $pair_top
+via1 $bus(TS) $pair_top
+dict lappend bus_points TS $pair_top
+
+# VG and DG units on VDD, ring tied to the VDD strap along the west side
+
+set pmos_y0 [expr {$pair_top + 2.0}]
+set pmos_rows [concat [plan $vg_units $pmos_cols] [plan $dg_units $pmos_cols]]
+set pmos_top [array_rows $pmos_rows $array_x $pmos_y0 $pu_hx $pu_hy $pu_cell [expr {$pu_w / 2.0 + 0.32}] MV]
+ring_side $array_x $pmos_y0 $pmos_top $pmos_y0 $height
+
+# gate buses at the west edge
+
+foreach net {VB VE} {
+    set ys [dict get $bus_points $net]
+    rect m1 [expr {$left_bus($net) - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] \
+        [expr {$left_bus($net) + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
+}
+set ys [dict get $bus_points VG]
+rect m1 [expr {$left_bus(VG) - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] \
+    [expr {$left_bus(VG) + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
+set port_index(VG) 4
+set port_index(VB) 5
+set port_index(VE) 6
+foreach net {VG VB VE} {
+    pin $net m2 0 [expr {$first_track($net) - 0.14}] 0.3 [expr {$first_track($net) + 0.14}] $port_index($net)
+}
+
+# resistor bank: dummies, RSU from VX to SU, RSG from RS to VSS, dummies
+
+proc seg_x {p} {
+    global bank_x ring_x
+    return [expr {$bank_x - $ring_x + 0.74 + $p * 0.83}]
+}
+set pad_out [expr {$ring_y - 0.595}]
+proc pad_edge {side} {
+    global bank_y pad_out
+    return [expr {$bank_y + $side * $pad_out}]
+}
+proc tie_to_ring {p side} {
+    global bank_y pad_out ring_y
+    set x [seg_x $p]
+    rect li [expr {$x - 0.1}] [expr {$bank_y + $side * ($pad_out - 0.1)}] \
+        [expr {$x + 0.1}] [expr {$bank_y + $side * ($ring_y + 0.005)}]
+}
+proc join_near {p side} {
+    set edge [pad_edge $side]
+    rect m1 [expr {[seg_x $p] - 0.125}] $edge [expr {[seg_x [expr {$p + 1}]] + 0.125}] \
+        [expr {$edge - $side * 0.6}]
+}
+
+place $res_cell RB $bank_x $bank_y
+set p $seg_dummies
+set chain_start(RSU) $p
+incr p $rsu_count
+set chain_start(RSG) $p
+incr p $rsg_count
+foreach name {RSU RSG} count [list $rsu_count $rsg_count] {
+    for {set k 0} {$k < $count - 1} {incr k} {
+        join_near [expr {$chain_start($name) + $k}] [expr {$k % 2 == 0 ? 1 : -1}]
+    }
+}
+for {set i 0} {$i < $seg_dummies} {incr i} {
+    foreach q [list $i [expr {$seg_count - 1 - $i}]] {
+        tie_to_ring $q 1
+        tie_to_ring $q -1
+    }
+}
+set last [expr {$chain_start(RSG) + $rsg_count - 1}]
+tie_to_ring $last [expr {($rsg_count - 2) % 2 == 0 ? -1 : 1}]
+
+# chain ends, stubs out to tracks beyond the bank
+set end(VX) $chain_start(RSU)
+set end(SU) [expr {$chain_start(RSU) + $rsu_count - 1}]
+set end(RS) $chain_start(RSG)
+set side(VX) -1
+set side(SU) $su_side
+set side(RS) -1
+foreach net {VX SU RS} {
+    set x [seg_x $end($net)]
+    set y [expr {[pad_edge $side($net)] - $side($net) * 0.3}]
+    via1 $x $y v
+    vrun $x $track($net) $y
+}
+hrun 0 [expr {[seg_x $end(VX)] + 0.14}] $track(VX)
+pin VX m2 0 [expr {$track(VX) - 0.14}] 0.3 [expr {$track(VX) + 0.14}] 3
+foreach net {SU RS} {
+    hrun [expr {$bus($net) - 0.16}] [expr {[seg_x $end($net)] + 0.14}] $track($net)
+    via1 $bus($net) $track($net)
+    dict lappend bus_points $net $track($net)
+}
+
+# ring on VSS along both sides
+foreach x [list $bank_left [expr {$bank_x + $ring_x}]] {
+    ring_side $x $bank_bottom [expr {$bank_y + $ring_y}] 0 [expr {$bank_y + $ring_y - 0.24}]
+}
+
+# start-up device MSU at the top edge, MSR to its west, sources and n-well on VDD
+
+set su_sd [expr {$msu_l / 2.0 + 0.145}]
+set su_tap [expr {$su_y - 1.2}]
+place $msu_cell MSU $su_x $su_y
+place $msu_cell MSR $sr_x $su_y
+# the tap bar reaches west over the MRQ drain, which takes VDD from it
+set tap_left [expr {min($sr_x - $su_sd, $mrq_x - $mrq_l / 2.0 - 0.6)}]
+rect nwell [expr {$tap_left - 0.325}] [expr {$su_tap - 0.18}] [expr {$su_x + $su_sd + 0.5}] [expr {$su_y + 0.53}]
+tap_bar nsd nsc $tap_left $su_tap [expr {$su_x + $su_sd + 0.3}] [expr {$su_tap + 0.29}]
+set su_tap_mid [expr {$su_tap + 0.145}]
+foreach x [list $sr_x $su_x] {
+    rect li [expr {$x + $su_sd - 0.085}] $su_tap_mid [expr {$x + $su_sd + 0.085}] [expr {$su_y - 0.2}]
+}
+rect m1 [expr {$su_x + $su_sd - 0.3}] $su_tap [expr {$su_x + $su_sd}] $vdd_lo
+
+# SG: MSR diode and both gates on one li strip
+set gate_lo [expr {$su_y + 0.265}]
+set gate_hi [expr {$su_y + 0.435}]
+rect li [expr {$sr_x - $su_sd - 0.085}] [expr {$su_y - 0.2}] [expr {$sr_x - $su_sd + 0.085}] $gate_hi
+rect li [expr {$sr_x - $su_sd - 0.085}] $gate_lo [expr {$sr_x - $msu_l / 2.0}] $gate_hi
+rect li [expr {$sr_x + $msu_l / 2.0 - 0.1}] $gate_lo [expr {$su_x - $msu_l / 2.0 + 0.1}] $gate_hi
+set sg_x [expr {$sr_x + $su_sd + 0.45}]
+set sg_y [expr {$su_y + 0.35}]
+li_via $sg_x $sg_y
+hrun [expr {$sg_x - 0.16}] [expr {$bus(SG) + 0.16}] $sg_y
+via1 $bus(SG) $sg_y
+dict lappend bus_points SG $sg_y
+
+# SU from the MSU drain
+set su_drain [expr {$su_y - 0.18}]
+via1 [expr {$su_x - $su_sd}] $su_drain v
+hrun [expr {$su_x - $su_sd - 0.13}] [expr {$bus(SU) + 0.16}] $su_drain
+via1 $bus(SU) $su_drain
+dict lappend bus_points SU $su_drain
+
+# MPM and MPX in their own n-well on M, top left
+
+place $mpm_cell MPM $mpm_x $m_y
+place $mpx_cell MPX $mpx_x $m_y
+rect nwell [expr {$mpm_x - $mpm_hx - 0.265}] [expr {$m_y - $mpx_hy - 0.265}] \
+    [expr {$mpx_x + $mpx_hx + 0.265}] [expr {$m_y + $mpx_hy + 0.265}]
+set mpm_sd [expr {$mpm_l / 2.0 + 0.145}]
+set mpx_sd [expr {$mpx_l / 2.0 + 0.145}]
+set mpm_gate [expr {$mpm_w / 2.0 + 0.32}]
+set mpx_gate [expr {$mpx_w / 2.0 + 0.32}]
+# rings joined, MPM drain and gate and MPX source on the ring
+rect li [expr {$mpm_x + $mpm_hx}] [expr {$m_y - 0.085}] [expr {$mpx_x - $mpx_hx}] [expr {$m_y + 0.085}]
+rect li [expr {$mpm_x + $mpm_sd - 0.045}] [expr {$m_y - 0.1}] [expr {$mpm_x + $mpm_hx}] [expr {$m_y + 0.1}]
+rect li [expr {$mpm_x - 0.2}] [expr {$m_y + $mpm_gate}] [expr {$mpm_x + 0.2}] [expr {$m_y + $mpm_hy}]
+rect li [expr {$mpx_x - $mpx_hx}] [expr {$m_y - 0.1}] [expr {$mpx_x - $mpx_sd + 0.045}] [expr {$m_y + 0.1}]
+# MPM source and MPX gate up to the VDD strap
+set vdd_via_y [expr {$vdd_lo + 0.4}]
+via1 [expr {$mpm_x - $mpm_sd}] $m_y v
+vrun [expr {$mpm_x - $mpm_sd}] $m_y $vdd_via_y
+via1 [expr {$mpm_x - $mpm_sd}] $vdd_via_y
+via1 $mpx_x [expr {$m_y + $mpx_gate}]
+vrun $mpx_x [expr {$m_y + $mpx_gate}] $vdd_via_y
+via1 $mpx_x $vdd_via_y
+
+# small NMOS row: MRL, MRQ and MI2N, each in its own ring on VSS
+
+place $mrl_cell MRL $mrl_x $n_y
+place $mrq_cell MRQ $mrq_x $n_y
+place $mi2n_cell MI2N $mi2n_x $n_y
+set mrl_sd [expr {$mrl_l / 2.0 + 0.145}]
+set mrq_sd [expr {$mrq_l / 2.0 + 0.145}]
+set mi2n_sd [expr {$mi2n_l / 2.0 + 0.145}]
+set mrl_gate [expr {$mrl_w / 2.0 + 0.275}]
+set mrq_gate [expr {$mrq_w / 2.0 + 0.275}]
+set mi2n_gate [expr {$mi2n_w / 2.0 + 0.275}]
+rect li [expr {$mrl_x - $mrl_hx}] [expr {$n_y - $mrl_hy - 0.085}] [expr {$mi2n_x + $mi2n_hx}] [expr {$n_y - $mrl_hy + 0.085}]
+rect li [expr {$mrl_x - $mrl_hx}] [expr {$n_y - 0.1}] [expr {$mrl_x - $mrl_sd + 0.045}] [expr {$n_y + 0.1}]
+
+# VDD to the MRL gate and the MRQ drain
+set mrl_gate_x [expr {$mrl_x - $mrl_l / 2.0 + 0.5}]
+via1 $mrl_gate_x [expr {$n_y + $mrl_gate}]
+vrun $mrl_gate_x [expr {$n_y + $mrl_gate}] $vdd_via_y
+via1 $mrl_gate_x $vdd_via_y
+via1 [expr {$mrq_x - $mrq_sd}] $n_y v
+vrun [expr {$mrq_x - $mrq_sd}] $n_y $su_tap_mid
+via1 [expr {$mrq_x - $mrq_sd}] $su_tap_mid
+
+# R from the MPX drain to the MRL drain and the MRQ gate
+set r_y [expr {$n_y - 1.3}]
+set qb_y [expr {$n_y - 1.9}]
+via1 [expr {$mpx_x + $mpx_sd}] [expr {$m_y - 0.6}] v
+vrun [expr {$mpx_x + $mpx_sd}] $r_y [expr {$m_y - 0.6}]
+via1 [expr {$mrl_x + $mrl_sd}] $n_y v
+vrun [expr {$mrl_x + $mrl_sd}] $r_y $n_y
+via1 $mrq_x [expr {$n_y - $mrq_gate}]
+vrun $mrq_x $r_y [expr {$n_y - $mrq_gate}]
+hrun [expr {$mpx_x + $mpx_sd - 0.14}] [expr {$mrq_x + 0.16}] $r_y
+
+# QB from the MRQ source and the MI2N gate into the channel
+via1 [expr {$mrq_x + $mrq_sd}] $n_y v
+vrun [expr {$mrq_x + $mrq_sd}] $qb_y $n_y
+via1 $mi2n_x [expr {$n_y - $mi2n_gate}]
+vrun $mi2n_x $qb_y [expr {$n_y - $mi2n_gate}]
+hrun [expr {$mrq_x + $mrq_sd - 0.14}] [expr {$bus(QB) + 0.16}] $qb_y
+via1 $bus(QB) $qb_y
+dict lappend bus_points QB $qb_y
+
+# MI2N: drain on SG, source on RS
+via1 [expr {$mi2n_x + $mi2n_sd}] $n_y v
+hrun [expr {$mi2n_x + $mi2n_sd - 0.13}] [expr {$bus(SG) + 0.16}] $n_y
+via1 $bus(SG) $n_y
+dict lappend bus_points SG $n_y
+set rs_y [expr {$n_y + 1.4}]
+via1 [expr {$mi2n_x - $mi2n_sd}] $n_y v
+vrun [expr {$mi2n_x - $mi2n_sd}] $n_y $rs_y
+hrun [expr {$mi2n_x - $mi2n_sd - 0.14}] [expr {$bus(RS) + 0.16}] $rs_y
+via1 $bus(RS) $rs_y
+dict lappend bus_points RS $rs_y
+
+# rings of the small NMOS to the VSS side of the bank
+set vss_x [expr {$mi2n_x + $mi2n_hx}]
+set vss_y [expr {$n_y - $mi2n_hy}]
+li_via $vss_x $vss_y
+hrun [expr {$vss_x - 0.16}] [expr {$bank_left + 0.16}] $vss_y
+via1 $bank_left $vss_y
+
+# MIM capacitors: CM from M to VSS, CQB from VDD to QB. The via stacks of the
+# top plates keep their metal3 1.5 um from the bottom plates (capm.11).
+
+set cap_bbox [cellname list property $cm_cell FIXED_BBOX]
+set cm_hx [expr {-[lindex $cap_bbox 0] / 200.0}]
+set cm_hy [expr {[lindex $cap_bbox 3] / 200.0}]
+set cm_plate [expr {([lindex $cap_bbox 0] + [lindex $cap_bbox 2]) / 400.0}]
+set cap_bbox [cellname list property $cqb_cell FIXED_BBOX]
+set cqb_hx [expr {-[lindex $cap_bbox 0] / 200.0}]
+set cqb_hy [expr {[lindex $cap_bbox 3] / 200.0}]
+set cqb_plate [expr {([lindex $cap_bbox 0] + [lindex $cap_bbox 2]) / 400.0}]
+
+set cm_x [expr {$array_x + 3.0 + $cm_hx}]
+set cm_y [expr {$r_y - 2.5 - 2.5 - $cm_hy}]
+place $cm_cell CM $cm_x $cm_y
+set stack_x [expr {$cm_x + $cm_plate}]
+set stack_y [expr {$cm_y + $cm_hy + 2.0}]
+rect m4 [expr {$stack_x - 0.3}] [expr {$cm_y + $cm_hy - 0.5}] [expr {$stack_x + 0.3}] $stack_y
+via_stack $stack_x $stack_y
+set m_x [expr {$mpm_x + 0.8}]
+hrun $m_x [expr {$stack_x + 0.5}] $stack_y
+vrun $m_x $stack_y [expr {$m_y - $mpm_hy}]
+li_via $m_x [expr {$m_y - $mpm_hy}]
+rect m3 [expr {$cm_x + $cm_hx - 0.1}] [expr {$cm_y - 0.6}] [expr {$cm_x + $cm_hx + 1.6}] [expr {$cm_y + 0.6}]
+rect via2 [expr {$cm_x + $cm_hx + 0.7}] [expr {$cm_y - 0.3}] [expr {$cm_x + $cm_hx + 1.3}] [expr {$cm_y + 0.3}]
+rect m2 [expr {$cm_x + $cm_hx + 0.6}] [expr {$cm_y - 0.4}] [expr {$cm_x + $cm_hx + 1.4}] [expr {$cm_y + 0.4}]
+hrun [expr {$cm_x + $cm_hx + 0.6}] [expr {$bank_left + 0.16}] $cm_y
+via1 $bank_left $cm_y
+
+set cqb_x [expr {$pmos_right - 4.0}]
+set cqb_y [expr {$pmos_top + 2.0 + $cqb_hy}]
+place $cqb_cell CQB $cqb_x $cqb_y
+set stack_x [expr {$cqb_x - $cqb_hx - 2.0}]
+rect m4 $stack_x [expr {$cqb_y - 0.3}] [expr {$cqb_x + $cqb_plate}] [expr {$cqb_y + 0.3}]
+via_stack $stack_x $cqb_y
+vrun $stack_x $pmos_top $cqb_y
+li_via $stack_x $pmos_top
+rect m3 [expr {$cqb_x + $cqb_hx - 0.1}] [expr {$cqb_y - 0.6}] [expr {$cqb_x + $cqb_hx + 1.6}] [expr {$cqb_y + 0.6}]
+rect via2 [expr {$cqb_x + $cqb_hx + 0.7}] [expr {$cqb_y - 0.3}] [expr {$cqb_x + $cqb_hx + 1.3}] [expr {$cqb_y + 0.3}]
+rect m2 [expr {$cqb_x + $cqb_hx + 0.6}] [expr {$cqb_y - 0.4}] [expr {$cqb_x + $cqb_hx + 1.4}] [expr {$cqb_y + 0.4}]
+hrun [expr {$cqb_x + $cqb_hx + 0.6}] [expr {$bus(QB) + 0.16}] $cqb_y
+via1 $bus(QB) $cqb_y
+dict lappend bus_points QB $cqb_y
+
+# channel buses
+
+foreach net $bus_nets {
+    set ys [dict get $bus_points $net]
+    rect m1 [expr {$bus($net) - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] \
+        [expr {$bus($net) + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
+}
+
+# write out
+
+property FIXED_BBOX "0 0 [internal $width] [internal $height]"
+puts "kumra_startup: width [format %.3f $width] um, height [format %.3f $height] um"
+select top cell
+writeall force
+gds write kumra_startup
+quit -noprompt
