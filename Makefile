@@ -45,10 +45,13 @@ typical: netlists
 test:
 	tclsh tests/all.tcl
 
-check: netlists test
+# both configurations run whole, and either one failing fails the check
+check: netlists layout build/kumra_bias/kumra_bias.spice test
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
-	signoff run signoff/kumra.toml
+	signoff run signoff/kumra.toml; macro=$$?; \
+	signoff run signoff/kumra_bias.toml; bias=$$?; \
+	test $$macro -eq 0 && test $$bias -eq 0
 
 # crossings outside the signed-off corners, recorded in doc/crossings.rst, failures too
 crossings: netlists

@@ -24,11 +24,12 @@ xtrim vdd 0 vg t0 t1 t2 t3 t4 iin seg0 seg1 seg2 seg3 seg4 kumra_trim
 xmirror vdd 0 vg iin out0 out1 out2 out3 kumra_mirror
 
 * wire loads as in kumra_bias and kumra
-cwvx vx 0 40f
-cwvg vg 0 250f
-cwva va 0 40f
-cwvb vb 0 40f
-cwiin iin 0 160f
+cwvx vx 0 30f
+cwvg vg 0 120f
+cwva va 0 5f
+cwvb vb 0 10f
+cwve ve 0 10f
+cwiin iin 0 100f
 cwout0 out0 0 200f
 cwout1 out1 0 200f
 cwout2 out2 0 200f

@@ -83,65 +83,75 @@ Start-up
 --------
 
 kumra_startup holds the start-up device MSU (sky130_fd_pr__pfet_01v8,
-W = 1 um, L = 2 um), which pulls VX up while its gate SG is low. SG is held
-low by a small MIM capacitor while the supply ramps, and by the off device
-MPDN before the core conducts.
+W = 0.42 um, L = 8 um), which pulls VX up through RSU while its gate SG is
+low. SG is the diode node of MSR, a device of MSU's size, whose current is
+drawn through RSG while the comparator asks for a start, so MSU copies it.
+RSU (27 res_high_po_0p35 segments, about 3 MOhm) holds the start-up current
+near 0.5 uA at every corner and supply. When the comparator releases, 16
+core units (MSP[15:0]) lift SG to VDD over a few microseconds, so the OTA
+takes over while the start-up current fades. In operation SG sits within a
+few tens of microvolts of VDD, and MSU is at VSG = 0 like its replica MRX in
+kumra_leak.
 
 The release is decided by a comparator on the drop across R1. In operation
 this drop is the PTAT voltage, 45 mV at -20 C to 71 mV at 125 C. In the
 loop's dead zone the bipolars carry almost no current and the drop is near
-zero, while VA and VB are equal to within an OTA offset. A 2:1 PMOS pair
-(MPB[7:0] on VB, MPE[3:0] on VE, n-wells on their common source) steers
-the tail of five core units. Its VB side is mirrored by MND and MNC into SG,
-against three core units pulling SG up. The pair splits the tail equally
-at a drop of n Vt ln 2, about 23 mV at 27 C. Below that, more than three
-units are pulled from SG and the start-up device stays on. Above it the copy
-wins and SG goes to within 30 to 40 mV of VDD, so the start-up device is off.
+zero. Eight core units (MTS[7:0]) feed a pair of core units, eight on VB
+(MPB[7:0]) and five on VE (MPE[4:0]), with their n-wells on the common
+source. Each side's current is mirrored by four NMOS units of
+W = 1 um, L = 8 um. The VE-side share (MNE, MNF) sinks from the output node
+QB, and the VB-side share (MNB, MNG) is turned up to VDD by eight core units
+a side (MPG, MPO) and sources into QB. QB is high, and the start-up on,
+while the VB side carries more. The shares balance at a drop of
+n Vt ln(8/5), 25.5 mV at the slow corner and 31 mV at the skew corner. Two
+core units into each mirror input (MKB, MKE) keep the mirrors biased when
+the pair is steered hard to one side, so the comparator answers within
+about 20 us with the core held at a few nanoamperes.
 
-Because the trip voltage and the drop across R1 are both proportional to
-absolute temperature, the release lies at a fixed share of the Q2 current
-at every temperature, well past the dead zone. The comparator's tail follows
-the core current, so it draws nothing when the core is off and 9 nA in
-operation.
+Because the two shares are compared with each other, the tail current and
+the core current cancel, and the trip's spread comes from the pair and the
+three mirrors. Over 30 samples it is 4.2 mV sigma at the slow corner
+(17.9 to 38.3 mV) and 3.8 mV at the skew corner (24.1 to 42.3 mV).
 
-The start-up device does not sit at exactly VSG = 0. SG stays 30 to 40 mV
-below VDD, where the copy units leave saturation. Its leakage into VX is
-therefore a few times that of its replica in kumra_leak, which sits at
-VSG = 0.
+QB is coupled to VDD by CQB and by the drain junctions of MPO. A supply ramp
+from 0 V therefore carries QB up with it, and the start-up is on before any
+core current flows. In a dip the NMOS mirror holds QB near VSS while the
+supply falls, the junction of MNF clamps it, and on the return CQB carries
+it up with the supply, so the start-up fires again. A dip that leaves the
+core running is decided by the comparator, as at power-up. A fast supply
+step leaves SG on VDD through MSP, so MSU stays off.
+
+The comparator and gate drive draw about 42 nA at the typical corner and
+37 to 48 nA at the other corners. Nothing else in the cell draws static
+current.
 
 Operating point
 ~~~~~~~~~~~~~~~
 
-Whole macro at code 16, from an operating point run on the schematic outside
-CI.
+Whole macro at code 16 on the schematic netlists, the last microsecond of a
+150 us run from a 10 us supply ramp (signoff sim, 2026-12-23).
 
-====================  ============  ==============  ===============
-Node                  tt, 27 C      ss, 1.62 V,     ff, 1.98 V,
-                      1.8 V         -20 C           125 C
-====================  ============  ==============  ===============
-VA                    0.606 V       0.704 V         0.395 V
-VB - VE (R1 drop)     55 mV         47 mV           76 mV
-VX                    0.362 V       0.439 V         0.219 V
-VG                    1.004 V       0.717 V         1.381 V
-SG                    1.764 V       1.586 V         1.947 V
-OTA tail              0.750 V       0.999 V         0.318 V
-====================  ============  ==============  ===============
+====================  ==========  ===========  ===========  ===========
+Node                  tt, 27 C,   ss, -20 C,   ff, 125 C,   fs, 125 C,
+                      1.8 V       1.62 V       1.98 V       1.62 V
+====================  ==========  ===========  ===========  ===========
+VA                    0.606 V     0.704 V      0.394 V      0.397 V
+VA - VB               -0.64 mV    -0.26 mV     -2.90 mV     -3.40 mV
+VB - VE (R1 drop)     55.4 mV     46.6 mV      75.3 mV      75.9 mV
+VX                    0.235 V     0.316 V      0.091 V      0.148 V
+VG                    1.004 V     0.717 V      1.379 V      1.050 V
+OTA tail              0.777 V     1.022 V      0.344 V      0.272 V
+pair VSD, smallest    532 mV      701 mV       234 mV       110 mV
+SG                    1.800 V     1.620 V      1.980 V      1.620 V
+====================  ==========  ===========  ===========  ===========
 
-At the fast corner, 125 C, the OTA tail sits below VA and the pair keeps
-only about 90 mV of drain voltage, so its loop gain falls to about 15 dB.
-That is the largest source of the drift at the fast corner and is the first
-item of the corner work.
+At 125 C the loop gain falls to 18 to 21 dB, and VA - VB grows to about
+3 mV at the fast and skew corners. The drift after trim still stays within
++1.9 % and -1.2 % at the four corners and three supplies.
 
 Results
 ~~~~~~~
 
-From ``signoff run signoff/kumra.toml`` on the schematic, 2026-12-23.
-
-==================================================  ==========  =======================
-Figure                                              Value       Where
-==================================================  ==========  =======================
-OTA loop phase margin, worst                        56.4 deg    fast, -20 C, code 0
-start-up time, worst                                83 us       slow, 10 us ramp
-final output current after start-up, 10 samples     86.2 nA     slow, 1 ms ramp
-supply current, outputs excluded                    432 nA      tt
-==================================================  ==========  =======================
+The signed-off figures of the bias generator (phase margin, start-up time,
+brown-out recovery, start-up drive in the dead zone, supply current) are in
+the README's results table, with the run that made them.

@@ -116,3 +116,129 @@ and VB lie between 60 and 150 kHz. A resistor of about 0.33 MOhm in series
 with the VX capacitor puts a zero near the crossover, and the margin is now
 at least 77 degrees on the schematic at the four corners and three
 temperatures.
+
+Start-up comparator tripping near zero drop
+----------------------------------------~~~
+
+The first comparator mirrored the VB-side share of an 8:4 pair into SG
+against three core units, so it released where the VB side carried 3 of its
+5 tail units, about n Vt ln(4/3). Any error in the ratio of the three units
+to the tail moved the trip by 2.5 times its size, and 30 samples at the slow
+corner gave 12.2 mV mean and 9.6 mV sigma, down to -22 mV. The VB-side share
+is now compared with the VE-side share, each through its own mirror, so the
+tail and the core current cancel and the trip is n Vt ln(8/5). The slow
+corner gives 25.5 mV mean and 4.2 mV sigma over 30 samples.
+
+Start-up comparator too slow at nanoampere currents
+------------------------------------------------~~~
+
+With mirrors of 64 um2 of gate a node, the comparator's nodes started from
+cut-off at power-up and after each overdrive, and at a few nanoamperes they
+took 50 to 100 us to settle. After a release the core could sag into the
+dead zone and stay there until the comparator caught up (195 us at ff,
+-20 C, 1.98 V). Two core units into each mirror input keep the mirrors
+biased whichever way the pair is steered, and the comparator now re-arms
+in 16 to 27 us with the core held at a few nanoamperes.
+
+Core dropped after a hard release
+--------------------------------~
+
+With the OTA's zero resistor, a start-up current into VX lifts VX above the
+compensation capacitor by that current times RZ. The first start-up device
+(about 6 uA at ss, -20 C and several times that hot) released while the
+capacitor was still far below its operating level, VX fell back to it and
+the core ended in the dead zone. The first start-up cell with the new OTA
+ended dead at slow, sf at -20 C and ss with resistors low (10 us ramp). The
+start-up current is now set by the diode MSR and RSG and held near 0.5 uA by
+RSU in series with MSU, and MSP lifts SG over a few microseconds, so the
+capacitor is charged before MSU is off.
+
+Start-up relaxation with an unlimited long start-up device
+--------------------------------------------------------~~
+
+A long start-up device (W 0.42, L 16) with its gate pulled to VSS started
+slow corners well but oscillated with the core at tt and at ff, -20 C,
+1.98 V, ending at 134 and 215 nA: each kick overdrove the core, the loop
+undershot into the dead zone and the comparator fired again. Limiting the
+start-up current to about 0.5 uA with RSU removed the overdrive that fed it.
+
+Start state lost when nothing conducts
+------------------------------------~~
+
+A comparator output that is low for a start held its state on capacitance to
+VSS. Without a capacitor it rose with the supply through the PMOS drain
+junctions, and with a 1 ms ramp no start happened at slow, sf at -20 C and
+tt. A capacitor large enough to hold it made the re-arm too slow. The output
+QB is now high for a start, so the same junctions and CQB carry it up with
+the supply and any ramp from 0 V starts with MSU on.
+
+Low-threshold comparator pair without drain voltage hot
+----------------------------------------------------~~~
+
+A pfet_01v8_lvt pair, chosen for current capacity at ss and -20 C, sat one
+small VSG above VB at 125 C while its drains sat one NMOS VGS above VSS, so
+it ran in triode, lost its ratio and held the start-up half on at skew (final
+147 nA). The pair is pfet_01v8 core units again. The low current capacity
+at ss and -20 C is covered by the bleed units.
+
+Gate line flooded during the start-up overdrive
+--------------------------------------------~~~
+
+The precharge's reference is made from VG, so while the start-up overdrove
+the core it asked for tens of microamperes and pushed the gate line 0.1 to
+0.3 V above its final level at the hot corners, with outputs near 10 uA for
+a few microseconds and a long decay after. MFL now caps the precharge at a
+few microamperes, and RSU keeps the overdrive small at high supply.
+
+Precharge gain lost at sf, -20 C
+--------------------------------
+
+The precharge mirror first had its diode at L = 2 um and its output at
+L = 0.5 um. The threshold difference between the two lengths cut the gain
+far below the W/L ratio at sf and -20 C, and the line took 60 us to reach
+its precharge level there. The diode is now a stack of four L = 0.5 um
+devices.
+
+Start-up gate held up by junctions in a dip
+----------------------------------------~~~
+
+In the first circuit SG sat on its capacitor to VSS. In a dip to 0.4 or
+0.6 V it was clamped to the falling supply only through the PMOS drain
+junctions and came back at about 0.7 V, so the start-up device had 0.9 V of
+drive and the slow corner took 134 and 178 us to recover. Now QB follows
+the falling supply down to its NMOS junction clamp and CQB carries it back
+up with the supply, so the start-up fires again after a deep dip. The slow
+corner recovers in 55 to 62 us.
+
+Low-threshold dip detector leaking hot
+------------------------------------~~
+
+A dip detector that stored the supply on a capacitor through a
+pfet_01v8_lvt diode and tied QB to VDD when the supply fell one low
+threshold below it leaked through its low-threshold devices at VSG = 0. The
+start-up cell drew 110 and 177 nA at the fast and skew corners with it and
+47 and 48 nA without it. The brownout bench passes at the four corners
+without it, so it was removed.
+
+Trip measured on a hysteresis
+----------------------------~
+
+A variant with hysteresis on QB gave a DC sweep that jumped between the two
+branches near the trip, and a slow transient ramp read 8 mV apart up and
+down even without hysteresis, because the comparator integrates small
+differences slowly near its trip. The hysteresis was dropped and the bench
+takes the trip from a DC sweep of the core current.
+
+Ripple rectified again on the extracted core
+--------------------------------------------
+
+With the drawn core, OTA, trim bank and replicas extracted, the ripple shift
+rose to 0.51 to 1.05 % at the four corners, against at most 0.47 % on the
+schematic. An AC run at the slow corner shows 38 % of the ripple on VA and
+40 % on VB, against 18 % and 32 % on the schematic, from the coupling of the
+VA and VB tracks in the core mirror array to VG (about 100 fF), which follows
+VDD. Capacitors of 1 pF from VA and VB to VSS bring the shift down to 0.03 to
+0.13 % but cost 16 degrees of phase margin (50 degrees at the fast corner,
+-20 C), and 1 pF on VA alone keeps the margin but leaves 0.9 %. The row stays
+open in signoff/pending until the loop is compensated for capacitors on both
+nodes.

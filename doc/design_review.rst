@@ -192,14 +192,23 @@ as built and a row or run that covers it.
        start-up device off in some mismatch samples at the slow corner,
        so the dead zone is a second stable state.
      - serious
-     - START_C2_FIX
-     - the project's rows startup_dead_slow and startup_dead_skew
-       (startup_dead.startup_vsg_frac with 30 samples)
+     - The comparator compares the VB-side share of its pair with the
+       VE-side share, each through its own mirror, so the tail and the
+       core current cancel. It releases at n Vt ln(8/5), 25.5 mV at the
+       slow corner, with a sigma of 4.2 mV over 30 samples, and two core
+       units into each mirror keep it answering within about 20 us in the
+       dead zone.
+     - the project's rows startup_dead_zone_drive
+       (startup_dead.startup_vsg_frac, 30 samples at the slow and skew
+       corners) and startup_trip_spread (sigma of startup_dead.trip_mv)
    * - C3
      - A supply dip to 0.4 or 0.6 V at the slow corner takes 135 to
        179 us to recover, because VX and SG hold their charge.
      - serious
-     - START_C3_FIX
+     - The comparator's output QB is high for a start and is carried up
+       with the supply by CQB and the PMOS drain junctions, so every
+       return from a dip below the junction clamp starts the core again.
+       The start-up current is limited to about 0.5 uA by RSU.
      - the project's rows brownout_recovery and brownout_shift at every
        corner
    * - C4
@@ -232,7 +241,8 @@ as built and a row or run that covers it.
      - A 1 us supply step from 1.62 to 1.98 V fires the start-up again
        and moves the outputs by 70 to 100 % for tens of microseconds.
      - minor
-     - START_C7_FIX
+     - SG is held at VDD by 16 core units, not by a capacitor to VSS, so a
+       fast supply rise leaves the start-up device off.
      - the brownout bench's supply step, in brownout_recovery and
        brownout_shift
    * - C8
@@ -247,7 +257,10 @@ as built and a row or run that covers it.
      - The start-up time is 82 to 104 us at some corners and crossings,
        and the gate line is charged by the trim current.
      - minor
-     - START_C9_FIX
+     - A precharge in kumra_mirror drives the gate line toward a
+       replica's level with a current capped at a few microamperes, and
+       stops as the line arrives. doc/mirror.rst describes how the line
+       is charged.
      - startup_time (locked, at most 100 us) and the crossings record
        (startup_time_design, at most 75 us)
    * - C10

@@ -13,16 +13,18 @@ The input is a wide-swing cascode. The gate line is tied to IIN, the drain
 of the input cascode, so the input device is diode-connected through its
 cascode and the mirror drains sit below the gate line. There is no
 gate-line driver and so no second feedback loop. The gate line is a single
-node of about 20 pF with a conductance of the input device's gm, which
-settles with a time constant near 7 us at 100 nA.
+node whose conductance is the gm of the input device. Its time constant,
+taken from the last percent of a start-up transient, is 12.7 us at the slow
+corner and 14.4 us at the fast corner, which puts the line's effective
+capacitance near 38 pF.
 
-From 0 V the gate line would need over 100 us to charge from the trim
-current alone at the slow corner. It is charged instead by the start-up.
-While the start-up device overdrives the core, VG is pulled far below its
-final value and the trim bank delivers tens of microamperes into IIN, so the
-gate line is past its final voltage within a few microseconds. After release
-the excess discharges through the input device, whose weak-inversion current
-grows exponentially with the overshoot.
+The gate line is charged by the current that enters IIN. At 91 nA it would
+take about 100 us to charge from 0 V at the slow corner, and the last 2 %
+of any approach costs about four time constants on its own. The start-up's
+overdrive of VG raises the trim bank current for a few microseconds, but
+the charge it leaves on the line depends on the corner. Without a precharge
+the line ended well short of its final level at -20 C and far above it at
+125 C, so the line has a precharge of its own, described below.
 
 The cascode gate line CASC is set by a bias leg of eight core mirror units
 (MPB[7:0], the sky130_fd_pr__pfet_01v8 W = 1 um, L = 4 um unit on VG, about
@@ -32,6 +34,31 @@ drains sit near 0.13 V, enough to keep the mirror devices saturated while the
 outputs hold down to 0.3 V. The cascodes are kept small (W = 4 um,
 L = 1 um) because the bias leg charges their gates with under 15 nA at
 start-up.
+
+Gate line precharge
+-------------------
+
+Six core units (MPQ[5:0]) drive node PQ against MRQ, a copy of the input
+device at the same L and 3/16 of its W/L whose gate is the gate line. While
+the line is low, MRQ carries less than MPQ, and the excess flows from PQ
+through the diode stack MDQ[3:0] into the line. MFQ, at about 150 times the
+W/L of the stack, copies that excess into the line from VDD, so the
+precharge tapers off as the line approaches the level where MRQ takes all of
+MPQ's current. There PQ falls to a few millivolts and MFQ sits at a VGS of
+about -0.3 V. MFL, a short PMOS with its gate on VSS, limits the precharge
+to a few microamperes, because the reference follows VG and would otherwise
+flood the line while the start-up overdrives the core.
+
+The precharge stops 0.52 n Vt below the final line level at code 16. At
+code 0 the trim current is 38/54 of that and the stop is 0.17 n Vt below
+the final level, and at code 31 it is 0.77 n Vt below. It must stay below at
+every code and in every mismatch sample, because a stop above the final
+level would hold the line there. From the stop, the trim current finishes
+the approach in about 3.5 time constants. The precharge draws the six
+reference units (about 11 nA) in operation, through MRQ. The junction of
+MFQ on IIN is the precharge's only leak into the line. MFQ has two fingers
+with IIN on the shared diffusion, and at 125 C the outputs sit 0.05 % below
+their value without the precharge.
 
 Estimated wire loads are added in the level above (kumra.spice), not in this
 cell.
@@ -64,6 +91,11 @@ MCIN           nfet_01v8           4 / 1 / 1         input cascode
 MCAS[3:0]      nfet_01v8           4 / 1 / 1         output cascodes
 MPB[7:0]       pfet_01v8           1 / 4 / 1         cascode bias leg units
 MCB[4:0]       nfet_01v8           0.42 / 8 / 1      cascode bias stack
+MPQ[5:0]       pfet_01v8           1 / 4 / 1         precharge reference units
+MRQ            nfet_01v8           15 / 20 / 1       gate line replica
+MDQ[3:0]       nfet_01v8           0.42 / 0.5 / 1    precharge diode stack
+MFQ            nfet_01v8           16 / 0.5 / 2      precharge output
+MFL            pfet_01v8           0.42 / 1 / 1      precharge current limit
 =============  ==================  ================  ==========================
 
 Operating point
@@ -87,14 +119,18 @@ headroom at 1.62 V.
 Results
 -------
 
-From ``signoff run signoff/kumra.toml`` on the schematic, 2026-12-23.
+From ``signoff sim`` on the schematic at the four corners of the lock and at
+the crossings, 2026-12-23.
 
-==============================================  ============  ==================
+==============================================  ============  =========================
 Figure                                          Value         Where
-==============================================  ============  ==================
+==============================================  ============  =========================
 compliance span, 0.3 to 1.4 V, worst output     0.45 %        fast, -20 C
-start-up time, worst                            83 us         slow, 10 us ramp
-==============================================  ============  ==================
+start-up time, worst of the four corners        65.8 us       skew, 10 us ramp
+start-up time, worst crossing                   84.6 us       ff, resistors high,
+                                                              10 us ramp
+output shift from the precharge's leak          -0.05 %       fast and skew, 125 C
+==============================================  ============  =========================
 
 Not run
 -------
@@ -102,3 +138,7 @@ Not run
 No mismatch samples have been run on this cell alone. The trim rows run the
 whole macro with 30 samples at each corner, which includes the mirror's
 mismatch, but the output-to-output sigma has not been taken out on its own.
+
+The precharge's stop level has not been simulated at codes 0 and 31 or with
+mismatch samples. Its margin below the final line level at those codes is
+worked out from the device ratios above.

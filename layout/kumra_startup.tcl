@@ -5,7 +5,7 @@ set nu_w 1
 set nu_l 8
 
 # unit counts, gate net and drain net
-set vg_units {{MTS VG TS 8} {MSP VG SG 32} {MKB VG DB 2} {MKE VG DE 2}}
+set vg_units {{MTS VG TS 8} {MSP VG SG 16} {MKB VG DB 2} {MKE VG DE 2}}
 set dg_units {{MPG DG DG 8} {MPO DG QB 8}}
 set pair_units {{MPB VB DB 8} {MPE VE DE 5}}
 set nmos_units {{MNB DB DB 4} {MNG DB DG 4} {MNE DE DE 4} {MNF DE QB 4}}
@@ -17,17 +17,8 @@ set msu_w 0.42
 set msu_l 8
 set mi2n_w 0.42
 set mi2n_l 1
-set mrq_w 0.42
-set mrq_l 1
-set mrl_w 0.42
-set mrl_l 8
-set mpm_w 1
-set mpm_l 1
-set mpx_w 2
-set mpx_l 0.5
 
-# capacitors, W and L in um
-set cm_size 10
+# capacitor, W and L in um
 set cqb_size 2
 
 # resistor chains
@@ -132,11 +123,6 @@ set nu_cell [device sky130_fd_pr__nfet_01v8 w $nu_w l $nu_l nf 1 guard 1]
 # MSU and MSR as the replica MRX in kumra_leak: drain on the left contact, gate contact on top
 set msu_cell [device sky130_fd_pr__pfet_01v8 w $msu_w l $msu_l nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0]
 set mi2n_cell [device sky130_fd_pr__nfet_01v8 w $mi2n_w l $mi2n_l nf 1 guard 1]
-set mrq_cell [device sky130_fd_pr__nfet_01v8 w $mrq_w l $mrq_l nf 1 guard 1]
-set mrl_cell [device sky130_fd_pr__nfet_01v8 w $mrl_w l $mrl_l nf 1 guard 1]
-set mpm_cell [device sky130_fd_pr__pfet_01v8_lvt w $mpm_w l $mpm_l nf 1 guard 1]
-set mpx_cell [device sky130_fd_pr__pfet_01v8_lvt w $mpx_w l $mpx_l nf 1 guard 1]
-set cm_cell [device sky130_fd_pr__cap_mim_m3_1 w $cm_size l $cm_size nx 1 ny 1]
 set cqb_cell [device sky130_fd_pr__cap_mim_m3_1 w $cqb_size l $cqb_size nx 1 ny 1]
 set res_cell [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $seg_l nx $seg_count guard 1]
 load kumra_startup
@@ -144,10 +130,6 @@ load kumra_startup
 lassign [half_size $pu_cell] pu_hx pu_hy
 lassign [half_size $nu_cell] nu_hx nu_hy
 lassign [half_size $mi2n_cell] mi2n_hx mi2n_hy
-lassign [half_size $mrq_cell] mrq_hx mrq_hy
-lassign [half_size $mrl_cell] mrl_hx mrl_hy
-lassign [half_size $mpm_cell] mpm_hx mpm_hy
-lassign [half_size $mpx_cell] mpx_hx mpx_hy
 lassign [half_size $res_cell] ring_x ring_y
 
 # floorplan: unit arrays in a column on the left, nets gathered on vertical
@@ -181,17 +163,13 @@ set track(RS) 2.4
 set track(SU) [expr {$su_side > 0 ? $bank_y + $ring_y + 0.65 : 3.0}]
 set track(VX) 3.6
 
-# top rows: MPM and MPX, then MSR and MSU under the VDD strap, small NMOS below
+# top row: MSR and MSU under the VDD strap, their n-tap bar, MI2N below MSR
 set su_y [expr {$vdd_lo - 1.0}]
 set su_x [expr {$channel_x - 5.6}]
 set sr_x [expr {$su_x - 9.2}]
-set m_y [expr {$vdd_lo - 0.5 - 2 * $mpx_hy}]
-set mpm_x [expr {$array_x + 2.8}]
-set mpx_x [expr {$mpm_x + $mpm_hx + $mpx_hx + 0.6}]
-set n_y [expr {$m_y - $mpx_hy - 1.4 - $mrl_hy}]
-set mrl_x [expr {$mpx_x + $mpx_hx + 1.8 + $mrl_hx}]
-set mrq_x [expr {$mrl_x + $mrl_hx + 0.6 + $mrq_hx}]
-set mi2n_x [expr {$mrq_x + $mrq_hx + 0.6 + $mi2n_hx}]
+set su_tap [expr {$su_y - 1.2}]
+set n_y [expr {$su_tap - 1.5 - $mi2n_hy}]
+set mi2n_x $sr_x
 
 # row planner: units interleaved by lag, or filled in order when that puts
 # more than two gate nets or two drain nets in a row
@@ -476,11 +454,9 @@ foreach x [list $bank_left [expr {$bank_x + $ring_x}]] {
 # start-up device MSU at the top edge, MSR to its west, sources and n-well on VDD
 
 set su_sd [expr {$msu_l / 2.0 + 0.145}]
-set su_tap [expr {$su_y - 1.2}]
 place $msu_cell MSU $su_x $su_y
 place $msu_cell MSR $sr_x $su_y
-# the tap bar reaches west over the MRQ drain, which takes VDD from it
-set tap_left [expr {min($sr_x - $su_sd, $mrq_x - $mrq_l / 2.0 - 0.6)}]
+set tap_left [expr {$sr_x - $su_sd}]
 rect nwell [expr {$tap_left - 0.325}] [expr {$su_tap - 0.18}] [expr {$su_x + $su_sd + 0.5}] [expr {$su_y + 0.53}]
 tap_bar nsd nsc $tap_left $su_tap [expr {$su_x + $su_sd + 0.3}] [expr {$su_tap + 0.29}]
 set su_tap_mid [expr {$su_tap + 0.145}]
@@ -509,74 +485,21 @@ hrun [expr {$su_x - $su_sd - 0.13}] [expr {$bus(SU) + 0.16}] $su_drain
 via1 $bus(SU) $su_drain
 dict lappend bus_points SU $su_drain
 
-# MPM and MPX in their own n-well on M, top left
+# MI2N in its own ring on VSS
 
-place $mpm_cell MPM $mpm_x $m_y
-place $mpx_cell MPX $mpx_x $m_y
-rect nwell [expr {$mpm_x - $mpm_hx - 0.265}] [expr {$m_y - $mpx_hy - 0.265}] \
-    [expr {$mpx_x + $mpx_hx + 0.265}] [expr {$m_y + $mpx_hy + 0.265}]
-set mpm_sd [expr {$mpm_l / 2.0 + 0.145}]
-set mpx_sd [expr {$mpx_l / 2.0 + 0.145}]
-set mpm_gate [expr {$mpm_w / 2.0 + 0.32}]
-set mpx_gate [expr {$mpx_w / 2.0 + 0.32}]
-# rings joined, MPM drain and gate and MPX source on the ring
-rect li [expr {$mpm_x + $mpm_hx}] [expr {$m_y - 0.085}] [expr {$mpx_x - $mpx_hx}] [expr {$m_y + 0.085}]
-rect li [expr {$mpm_x + $mpm_sd - 0.045}] [expr {$m_y - 0.1}] [expr {$mpm_x + $mpm_hx}] [expr {$m_y + 0.1}]
-rect li [expr {$mpm_x - 0.2}] [expr {$m_y + $mpm_gate}] [expr {$mpm_x + 0.2}] [expr {$m_y + $mpm_hy}]
-rect li [expr {$mpx_x - $mpx_hx}] [expr {$m_y - 0.1}] [expr {$mpx_x - $mpx_sd + 0.045}] [expr {$m_y + 0.1}]
-# MPM source and MPX gate up to the VDD strap
-set vdd_via_y [expr {$vdd_lo + 0.4}]
-via1 [expr {$mpm_x - $mpm_sd}] $m_y v
-vrun [expr {$mpm_x - $mpm_sd}] $m_y $vdd_via_y
-via1 [expr {$mpm_x - $mpm_sd}] $vdd_via_y
-via1 $mpx_x [expr {$m_y + $mpx_gate}]
-vrun $mpx_x [expr {$m_y + $mpx_gate}] $vdd_via_y
-via1 $mpx_x $vdd_via_y
-
-# small NMOS row: MRL, MRQ and MI2N, each in its own ring on VSS
-
-place $mrl_cell MRL $mrl_x $n_y
-place $mrq_cell MRQ $mrq_x $n_y
 place $mi2n_cell MI2N $mi2n_x $n_y
-set mrl_sd [expr {$mrl_l / 2.0 + 0.145}]
-set mrq_sd [expr {$mrq_l / 2.0 + 0.145}]
 set mi2n_sd [expr {$mi2n_l / 2.0 + 0.145}]
-set mrl_gate [expr {$mrl_w / 2.0 + 0.275}]
-set mrq_gate [expr {$mrq_w / 2.0 + 0.275}]
 set mi2n_gate [expr {$mi2n_w / 2.0 + 0.275}]
-rect li [expr {$mrl_x - $mrl_hx}] [expr {$n_y - $mrl_hy - 0.085}] [expr {$mi2n_x + $mi2n_hx}] [expr {$n_y - $mrl_hy + 0.085}]
-rect li [expr {$mrl_x - $mrl_hx}] [expr {$n_y - 0.1}] [expr {$mrl_x - $mrl_sd + 0.045}] [expr {$n_y + 0.1}]
 
-# VDD to the MRL gate and the MRQ drain
-set mrl_gate_x [expr {$mrl_x - $mrl_l / 2.0 + 0.5}]
-via1 $mrl_gate_x [expr {$n_y + $mrl_gate}]
-vrun $mrl_gate_x [expr {$n_y + $mrl_gate}] $vdd_via_y
-via1 $mrl_gate_x $vdd_via_y
-via1 [expr {$mrq_x - $mrq_sd}] $n_y v
-vrun [expr {$mrq_x - $mrq_sd}] $n_y $su_tap_mid
-via1 [expr {$mrq_x - $mrq_sd}] $su_tap_mid
-
-# R from the MPX drain to the MRL drain and the MRQ gate
-set r_y [expr {$n_y - 1.3}]
+# QB from the gate into the channel
 set qb_y [expr {$n_y - 1.9}]
-via1 [expr {$mpx_x + $mpx_sd}] [expr {$m_y - 0.6}] v
-vrun [expr {$mpx_x + $mpx_sd}] $r_y [expr {$m_y - 0.6}]
-via1 [expr {$mrl_x + $mrl_sd}] $n_y v
-vrun [expr {$mrl_x + $mrl_sd}] $r_y $n_y
-via1 $mrq_x [expr {$n_y - $mrq_gate}]
-vrun $mrq_x $r_y [expr {$n_y - $mrq_gate}]
-hrun [expr {$mpx_x + $mpx_sd - 0.14}] [expr {$mrq_x + 0.16}] $r_y
-
-# QB from the MRQ source and the MI2N gate into the channel
-via1 [expr {$mrq_x + $mrq_sd}] $n_y v
-vrun [expr {$mrq_x + $mrq_sd}] $qb_y $n_y
 via1 $mi2n_x [expr {$n_y - $mi2n_gate}]
 vrun $mi2n_x $qb_y [expr {$n_y - $mi2n_gate}]
-hrun [expr {$mrq_x + $mrq_sd - 0.14}] [expr {$bus(QB) + 0.16}] $qb_y
+hrun [expr {$mi2n_x - 0.14}] [expr {$bus(QB) + 0.16}] $qb_y
 via1 $bus(QB) $qb_y
 dict lappend bus_points QB $qb_y
 
-# MI2N: drain on SG, source on RS
+# drain on SG, source on RS
 via1 [expr {$mi2n_x + $mi2n_sd}] $n_y v
 hrun [expr {$mi2n_x + $mi2n_sd - 0.13}] [expr {$bus(SG) + 0.16}] $n_y
 via1 $bus(SG) $n_y
@@ -588,42 +511,20 @@ hrun [expr {$mi2n_x - $mi2n_sd - 0.14}] [expr {$bus(RS) + 0.16}] $rs_y
 via1 $bus(RS) $rs_y
 dict lappend bus_points RS $rs_y
 
-# rings of the small NMOS to the VSS side of the bank
+# ring to the VSS side of the bank
 set vss_x [expr {$mi2n_x + $mi2n_hx}]
 set vss_y [expr {$n_y - $mi2n_hy}]
 li_via $vss_x $vss_y
 hrun [expr {$vss_x - 0.16}] [expr {$bank_left + 0.16}] $vss_y
 via1 $bank_left $vss_y
 
-# MIM capacitors: CM from M to VSS, CQB from VDD to QB. The via stacks of the
-# top plates keep their metal3 1.5 um from the bottom plates (capm.11).
+# MIM capacitor CQB from VDD to QB. The via stack of the top plate keeps its
+# metal3 1.5 um from the bottom plate (capm.11).
 
-set cap_bbox [cellname list property $cm_cell FIXED_BBOX]
-set cm_hx [expr {-[lindex $cap_bbox 0] / 200.0}]
-set cm_hy [expr {[lindex $cap_bbox 3] / 200.0}]
-set cm_plate [expr {([lindex $cap_bbox 0] + [lindex $cap_bbox 2]) / 400.0}]
 set cap_bbox [cellname list property $cqb_cell FIXED_BBOX]
 set cqb_hx [expr {-[lindex $cap_bbox 0] / 200.0}]
 set cqb_hy [expr {[lindex $cap_bbox 3] / 200.0}]
 set cqb_plate [expr {([lindex $cap_bbox 0] + [lindex $cap_bbox 2]) / 400.0}]
-
-set cm_x [expr {$array_x + 3.0 + $cm_hx}]
-set cm_y [expr {$r_y - 2.5 - 2.5 - $cm_hy}]
-place $cm_cell CM $cm_x $cm_y
-set stack_x [expr {$cm_x + $cm_plate}]
-set stack_y [expr {$cm_y + $cm_hy + 2.0}]
-rect m4 [expr {$stack_x - 0.3}] [expr {$cm_y + $cm_hy - 0.5}] [expr {$stack_x + 0.3}] $stack_y
-via_stack $stack_x $stack_y
-set m_x [expr {$mpm_x + 0.8}]
-hrun $m_x [expr {$stack_x + 0.5}] $stack_y
-vrun $m_x $stack_y [expr {$m_y - $mpm_hy}]
-li_via $m_x [expr {$m_y - $mpm_hy}]
-rect m3 [expr {$cm_x + $cm_hx - 0.1}] [expr {$cm_y - 0.6}] [expr {$cm_x + $cm_hx + 1.6}] [expr {$cm_y + 0.6}]
-rect via2 [expr {$cm_x + $cm_hx + 0.7}] [expr {$cm_y - 0.3}] [expr {$cm_x + $cm_hx + 1.3}] [expr {$cm_y + 0.3}]
-rect m2 [expr {$cm_x + $cm_hx + 0.6}] [expr {$cm_y - 0.4}] [expr {$cm_x + $cm_hx + 1.4}] [expr {$cm_y + 0.4}]
-hrun [expr {$cm_x + $cm_hx + 0.6}] [expr {$bank_left + 0.16}] $cm_y
-via1 $bank_left $cm_y
-
 set cqb_x [expr {$pmos_right - 4.0}]
 set cqb_y [expr {$pmos_top + 2.0 + $cqb_hy}]
 place $cqb_cell CQB $cqb_x $cqb_y
