@@ -108,4 +108,9 @@ abutment and add nothing.
 Schematic against extracted
 ---------------------------
 
-EXTRACTED_TABLE
+With the drawn leaves extracted, the worst phase margin fell from 76.9 to
+65.2 degrees (fast, -20 C, code 0), the start-up time stayed at 74.4 us
+(slow), the ripple shift rose from 0.47 to 1.25 % and the brown-out recovery
+from 62 to 119 us at the slow corner. The last two stay open in
+signoff/pending. Schematic figures are from signoff sim runs on the
+schematic netlists, extracted ones from the signoff run named in the README.

@@ -27,30 +27,29 @@ The whole reference is at transistor level: six leaf cells as xschem schematics,
 
 ## Results
 
-From `signoff run signoff/kumra.toml` on the schematic netlists (with junction areas and estimated wire loads), run of 2026-12-23. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C, resistors and capacitors low). Rows with `at` sweep temperature, supply, ramp or code at every corner.
+From `signoff run signoff/kumra.toml` on this machine, 2026-12-23, with the five drawn leaves simulated from their extraction and kumra_mirror from its schematic (signoff's table labels every row "on the schematic", because the top's own wiring is an estimated load). Corners: tt, slow (ss, 1.62 V, -20 C, resistors and capacitors high), fast (ff, 1.98 V, 125 C, low) and skew (fs, 1.62 V, 125 C, low).
 
-| Row | Limit | Figure | Worst at | Source |
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| func_typical_low, func_typical_high | 95 to 105 nA | 101.2 nA | tt | schematic |
-| func_typical_error (project) | at most 5 % | 1.2 % | tt | schematic |
-| func_corners_low, func_corners_high | 70 to 130 nA | 91.1 to 117.5 nA | slow, fast | schematic |
-| supply_current | at most 1000 nA | 432 nA | tt | schematic |
-| supply_current_stretch | at most 700 nA | 432 nA | tt | schematic |
-| trim_accuracy_low, 30 samples | at least 97 nA | 98.0 nA | slow, sample 29 | schematic |
-| trim_accuracy_high, 30 samples | at most 103 nA | 101.8 nA | tt, sample 21 | schematic |
-| trim_range_low, 30 samples | at least 1 LSB | 6.7 LSB | fast, sample 14 | schematic |
-| trim_range_high, 30 samples | at least 1 LSB | 7.5 LSB | slow, sample 8 | schematic |
-| drift_high, drift_low | within ±5 % | +3.85 %, -1.06 % | fast, 1.62 V | schematic |
-| drift_high_stretch, drift_low_stretch | within ±3 % | +3.85 % (missed), -1.06 % | fast, 1.62 V | schematic |
-| output_compliance | at most 1 % | 0.45 % | fast, -20 C | schematic |
-| phase_margin | at least 55 deg | 56.4 deg | fast, -20 C, code 0 | schematic |
-| startup_time | at most 100 us | 83 us | slow, 10 us ramp | schematic |
-| startup_mismatch (project), 10 samples | at most 100 us | 0 us | slow, 1 ms ramp | schematic |
-| startup_final_low, startup_final_high (project) | 70 to 130 nA | 91.1 to 117.5 nA | slow, fast | schematic |
-| startup_mismatch_final_low, _high (project), 10 samples | 70 to 130 nA | 86.2 to 94.9 nA | slow, 1 ms ramp | schematic |
-| model_agreement | at most 1 % | not built | | |
+| func_typical_low, func_typical_high | 95 to 105 nA | 101.6 nA | tt | met |
+| func_corners_low, func_corners_high | 70 to 130 nA | 91.3 to 121.6 nA | slow, skew | met |
+| supply_current, supply_current_stretch | at most 1000 (700) nA | 484.5 nA | tt | met |
+| trim_accuracy_low, _high, 30 samples | 97 to 103 nA | 98.5 to 101.6 nA | tt | met |
+| trim_range_low, _high, 30 samples | at least 1 LSB | 6.2 LSB | fast, slow | met |
+| drift_high, drift_low (and stretch) | within ±5 (±3) % | +1.81, -1.19 % | skew, 1.62 V | met |
+| output_compliance | at most 1 % | 0.45 % | fast, -20 C | met |
+| phase_margin, phase_margin_design (project) | at least 55 (62) deg | 65.2 deg | fast, -20 C, code 0 | met |
+| startup_time, startup_time_design (project) | at most 100 (75) us | 74.4 us | slow, 10 us ramp | met |
+| pair_headroom (project) | at least 100 mV | 107 mV | skew | met |
+| ripple_shift (project) | at most 0.5 % | 1.25 % | slow | missed, pending |
+| startup_dead_zone_drive (project), 30 samples | at least 0.5 of VDD | 0.81 | skew | met |
+| startup_trip_spread (project), 30 samples | sigma at most 4.8 mV | 4.15 mV | slow | met |
+| brownout_recovery (project) | at most 100 us | 119.3 us | slow | missed, pending |
+| brownout_shift (project) | at most 2 % | 0.35 % | fast | met |
+| startup mismatch and final-current rows (project) | see signoff/kumra.toml | 83.6 to 121.5 nA | slow, skew | met |
+| model_agreement | at most 1 % | not built | | pending |
 
-The model, the drawn layout of kumra_bias and its extracted runs, the trim yield record and the datasheet are not built yet. They stand in `signoff/pending`, which `make check` prints, with every figure not yet met.
+`signoff run signoff/kumra_bias.toml` (the drawn block, 2026-12-23): DRC clean, LVS match, bias_startup_time 74.7 us at worst (slow, 10 us ramp) on the flat extraction, and the planted missing via in R1's chain caught by LVS. Everything not yet met or built is in `signoff/pending`, which `make check` prints.
 
 ## Set-up and run
 
@@ -61,7 +60,7 @@ make check      # tcltests of the trim procedure, then signoff run on both confi
 make crossings  # the crossings outside the signed-off corners, recorded in doc/crossings.rst
 ```
 
-`make check` is the test command, and `.ci/run` calls it on a fresh machine after installing what it uses. A clean `.ci/run` took 181 s on the 8-core development machine, 2026-12-23, with 22 minutes of CPU time, so a 2-core machine should need about 12 minutes, inside the 30 minutes that CI aims at. That 2-core time is an estimate and has not been run.
+`make check` is the test command, and `.ci/run` calls it on a fresh machine after installing what it uses. The models configuration took 16 minutes on 5 of the development machine's 8 cores (66 CPU minutes), and the drawn block 2 minutes, 2026-12-23. A 2-core machine should need about 35 minutes, above the 30 minutes that CI aims at. That 2-core time is an estimate and has not been run.
 
 The project needs:
 
