@@ -60,7 +60,7 @@ make check      # tcltests of the trim procedure, then signoff run on both confi
 make crossings  # the crossings outside the signed-off corners, recorded in doc/crossings.rst
 ```
 
-`make check` is the test command, and `.ci/run` calls it on a fresh machine after installing what it uses. The models configuration took 16 minutes on 5 of the development machine's 8 cores (66 CPU minutes), and the drawn block 2 minutes, 2026-12-23. A 2-core machine should need about 35 minutes, above the 30 minutes that CI aims at. That 2-core time is an estimate and has not been run.
+`make check` is the test command, and `.ci/run` calls it on a fresh machine after installing what it uses. A clean `.ci/run` took 609 s on the 8-core development machine, 2026-12-23 (SIGNOFF OPEN for kumra, SIGNOFF PASS for kumra_bias). The models configuration alone used about 66 CPU minutes in an earlier run, so a 2-core machine should need about 35 minutes, above the 30 minutes that CI aims at. That 2-core time is an estimate and has not been run.
 
 The project needs:
 
