@@ -4,10 +4,9 @@ set mnls_w 108
 set mnls_l 1.15
 set mnls_nf 12
 
-# compensation capacitor from VG to VDD, off until the schematic has it
-set cap_draw 0
-set cap_size 24
-set cap_count 9
+# ripple capacitors over the resistor bank, side in um: VA to VSS and VE to VDD
+set cva_size 22
+set cve_size 10
 
 set unit_w 1
 set unit_l 4
@@ -440,61 +439,47 @@ via1 [expr {$vg_x + 0.2}] $drain_y
 via1 [expr {$vg_x + 0.2}] $vg_port_y
 rect metal2 $vg_x [expr {$vg_port_y - 0.19}] $cell_right [expr {$vg_port_y + 0.19}]
 
-# compensation capacitor
-# the generator joins each column on met4, the bottom plates on a bus right
-# of the column and the top plates on a bus down its centre
+# ripple capacitors
+# each sits over the resistor bank with its bottom plate on a supply, which
+# shields the plate above from the segments. The top plate joins a via stack
+# 2 um to its left, whose metal3 runs straight down to the node's trunk and
+# keeps 1.5 um from any bottom plate (capm.11); the bottom plate leaves on
+# metal3 at the right for its strap.
 proc via_stack {x y} {
     rect metal4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
     rect metal3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-    rect metal2 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
     rect via3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
-if {$cap_draw} {
-    set cap_nx [expr {int(ceil(sqrt($cap_count)))}]
-    set cap_ny [expr {$cap_count / $cap_nx}]
-    if {$cap_nx * $cap_ny != $cap_count} {
-        error "cap_count $cap_count does not fill a rectangle of $cap_nx columns"
-    }
-    set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-        w $cap_size l $cap_size nx $cap_nx ny $cap_ny]
-    set cap_half [expr {$cap_ny * ($cap_size + 1.6) / 2.0}]
-    set cap_cx [expr {$array_x + $cap_region / 2.0 + 0.73}]
-    set cap_cy [expr {$vg_port_y - $cap_half - 0.9}]
-    if {$cap_cy - $cap_half - 1.2 < $region_lo
-            || $cap_nx * ($cap_size + 3.06) + 4.0 > $cap_region} {
-        error "capacitor array does not fit its region"
-    }
-    place $cap_cell $cap_cx $cap_cy
-
-    set cap_low [expr {$cap_cy - $cap_half}]
-    set cap_high [expr {$cap_cy + $cap_half}]
-    for {set i 0} {$i < $cap_nx} {incr i} {
-        set xt [expr {$cap_cx - 0.73 + ($i - ($cap_nx - 1) / 2.0) * ($cap_size + 3.06)}]
-        set xb [expr {$xt + $cap_size / 2.0 + 1.4}]
-        rect metal4 [expr {$xt - 0.26}] [expr {$cap_low - 1.2}] [expr {$xt + 0.26}] [expr {$cap_low + 0.1}]
-        rect metal4 [expr {$xb - 0.26}] [expr {$cap_high - 0.1}] [expr {$xb + 0.26}] [expr {$cap_high + 1.2}]
-        if {$i == 0} { set xt_first $xt; set xb_first $xb }
-        set xt_last $xt
-        set xb_last $xb
-    }
-
-    # top plates to VDD down the left channel; both via stacks keep their
-    # met3 1.5 um from the bottom plates (capm.11 asks for 1.34 um)
-    set vdd_x [expr {$xt_first - $cap_size / 2.0 - 2.2}]
-    set vdd_y [expr {$cap_low - 0.9}]
-    rect metal4 $vdd_x [expr {$cap_low - 1.2}] [expr {$xt_last + 0.26}] [expr {$cap_low - 0.6}]
-    via_stack $vdd_x $vdd_y
-    rect metal2 $collector(VDD) [expr {$vdd_y - 0.19}] $vdd_x [expr {$vdd_y + 0.19}]
-    rect metal1 $collector(VDD) [expr {$vdd_y - 0.19}] [expr {$collector(VDD) + 0.4}] $cell_top
-    via1 [expr {$collector(VDD) + 0.2}] $vdd_y
-
-    # bottom plates to VG along the top of the region
-    rect metal4 [expr {$xb_first - 0.26}] [expr {$cap_high + 0.6}] [expr {$xb_last + 1.6}] [expr {$cap_high + 1.2}]
-    via_stack [expr {$xb_last + 1.6}] $vg_port_y
-    rect metal2 [expr {$xb_last + 1.6}] [expr {$vg_port_y - 0.19}] $vg_x [expr {$vg_port_y + 0.19}]
+proc via2_on {x y} {
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
+
+proc ripple_cap {size x y node_y plate_y} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+        w $size l $size nx 1 ny 1]
+    set bbox [cellname list property $cell FIXED_BBOX]
+    set hx [expr {-[lindex $bbox 0] / 200.0}]
+    set plate [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 400.0}]
+    place $cell $x $y
+    set sx [expr {$x - $hx - 2.0}]
+    rect metal4 $sx [expr {$y - 0.3}] [expr {$x + $plate}] [expr {$y + 0.3}]
+    via_stack $sx $y
+    rect metal3 [expr {$sx - 0.3}] [expr {$node_y - 0.3}] [expr {$sx + 0.3}] $y
+    via2_on $sx $node_y
+    set bx [expr {$x + $hx - 0.1}]
+    rect metal3 $bx [expr {min($y, $plate_y) - 0.6}] [expr {$bx + 1.7}] [expr {max($y, $plate_y) + 0.6}]
+    via2_on [expr {$bx + 1.0}] $plate_y
+    return $cell
+}
+
+set cva_x [expr {$bank_right - 30.0}]
+set cva_y [expr {$bank_bottom + 5.0 + $cva_size / 2.0}]
+set cva_cell [ripple_cap $cva_size $cva_x $cva_y $trunk(VA) [expr {$strap / 2.0}]]
+set cve_x [expr {$cva_x - $cva_size / 2.0 - 12.0 - $cve_size / 2.0}]
+set cve_cell [ripple_cap $cve_size $cve_x $cva_y $trunk(VE) [expr {$cell_top - $strap / 2.0}]]
 
 # ports
 
@@ -511,8 +496,7 @@ pin VX metal2 $edge [expr {$vx_y - 0.19}] $cell_right [expr {$vx_y + 0.19}]
 
 puts "kumra_core size [format %.2f $cell_right] x [format %.2f $cell_top] um"
 save kumra_core
-set cells [list $res_cell $unit_cell $mnls_cell]
-if {$cap_draw} { lappend cells $cap_cell }
+set cells [list $res_cell $unit_cell $mnls_cell $cva_cell $cve_cell]
 foreach cell $cells {
     writeall force $cell
 }

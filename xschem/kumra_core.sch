@@ -58,3 +58,11 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 640 460 0 0 {name=R2B[133:0] L=112.5 model
 C {lab_pin.sym} 640 430 0 1 {name=l29 lab=VB,r2b[132:0]}
 C {lab_pin.sym} 640 490 0 1 {name=l30 lab=r2b[132:0],VSS}
 C {lab_pin.sym} 620 460 0 0 {name=l31 lab=VSS}
+T {22 x 22 um, about 1 pF: VA's own ripple stays near VE's at 1 MHz, and the VA pole adds phase} 100 700 0 0 0.2 0.2 {}
+T {10 x 10 um, about 0.2 pF: VE takes as much supply ripple as VA, so Q1 and Q2 rectify alike} 460 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 640 0 0 {name=CVA W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 100 610 0 1 {name=l32 lab=VA}
+C {lab_pin.sym} 100 670 0 1 {name=l33 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 640 0 0 {name=CVE W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 460 610 0 1 {name=l34 lab=VE}
+C {lab_pin.sym} 460 670 0 1 {name=l35 lab=VDD}

@@ -52,10 +52,10 @@ C {lab_pin.sym} 680 200 0 0 {name=l26 lab=DG}
 C {lab_pin.sym} 720 230 0 1 {name=l27 lab=QB}
 C {lab_pin.sym} 720 200 0 1 {name=l28 lab=VDD}
 T {VB-side share, sources into QB} 780 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=CQB W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=CQB W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 370 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 700 430 0 1 {name=l30 lab=QB}
-T {QB rides up with the supply, so a ramp from 0 or the return from a dip starts with MSU on} 780 390 0 0 0.2 0.2 {}
+T {4 x 4 um: QB rides up to about 0.7 V with the supply, so a ramp from 0 or the return from a deep dip starts with MSU on} 780 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=MNE[3:0] L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 570 0 1 {name=l31 lab=DE}
 C {lab_pin.sym} 680 600 0 0 {name=l32 lab=DE}
