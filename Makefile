@@ -6,7 +6,7 @@ LEAVES := kumra_core kumra_ota kumra_startup kumra_leak kumra_trim
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 JOBS ?= 6
 
-.PHONY: all netlists layout typical test check crossings clean
+.PHONY: all netlists layout model typical test check crossings clean
 
 all: typical
 
@@ -39,6 +39,12 @@ build/kumra_bias/kumra_bias.spice: $(LEAVES:%=build/xschem/%.spice) spice/kumra_
 	@mkdir -p build/kumra_bias
 	{ cat $(LEAVES:%=build/xschem/%.spice); grep -v '^cw' spice/kumra_bias.spice; } > $@
 
+model: build/model/kumra.osdi
+
+build/model/kumra.osdi: model/kumra.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
 typical: netlists
 	signoff sim signoff/kumra.toml func --corner tt
 
@@ -46,7 +52,7 @@ test:
 	tclsh tests/all.tcl
 
 # both configurations run whole, and either one failing fails the check
-check: netlists layout build/kumra_bias/kumra_bias.spice test
+check: netlists layout model build/kumra_bias/kumra_bias.spice test
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	signoff run signoff/kumra.toml; macro=$$?; \

@@ -29,7 +29,7 @@ proc kumra::bench::deck {path} {
     lappend lines ".include $header" ".include $netlist"
     lappend lines ".include [file join $root spice kumra_bias.spice]"
     lappend lines ".include [file join $root spice kumra.spice]"
-    lappend lines "" ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=1"
+    lappend lines "" ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=1 shift=0"
 
     lappend lines "" "* supply through a meter"
     lappend lines "vsupply supply 0 {vdd}" "vidd supply vdd 0"
@@ -40,10 +40,10 @@ proc kumra::bench::deck {path} {
         lappend lines "vbit$bit level$bit 0 {bit$bit*vdd}" "rbit$bit level$bit trim$bit 1k"
     }
 
-    lappend lines "" "* front-end input device on each output"
+    lappend lines "" "* front-end input device on each output, OUT0 lowered by {shift}"
     for {set output 0} {$output < 4} {incr output} {
         lappend lines "xload$output load$output load$output vdd vdd $load"
-        lappend lines "vout$output load$output out$output 0"
+        lappend lines "vout$output load$output out$output [expr {$output ? 0 : {{shift}}}]"
     }
     lappend lines "" ".end"
 

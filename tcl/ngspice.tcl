@@ -19,7 +19,7 @@ namespace eval kumra::ngspice {
 
 # session
 
-proc kumra::ngspice::start {deck {log ""}} {
+proc kumra::ngspice::start {deck {log ""} {before {}}} {
     set channel [open [list |ngspice -p -n 2>@1] r+]
     fconfigure $channel -buffering line -translation lf
     set session [dict create channel $channel log ""]
@@ -27,6 +27,9 @@ proc kumra::ngspice::start {deck {log ""}} {
         dict set session log [open $log w]
     }
     talk $session {"set num_threads=1" "set numdgt=12"}
+    if {[llength $before]} {
+        talk $session $before
+    }
     talk $session [list "source [file normalize $deck]"]
     return $session
 }

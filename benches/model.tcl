@@ -1,0 +1,129 @@
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require kumra::bench
+package require kumra::model
+package require kumra::trim
+
+set fitTemps {-20 0 27 60 90 125}
+set checkTemps {-10 15 40 75 100 115}
+set nodes {v(xdut.xbias.va) v(xdut.xbias.vb) v(xdut.xbias.ve)}
+set meters {vout0#branch vout1#branch vout2#branch vout3#branch}
+
+proc model_deck {path card} {
+    set load "sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+    set lines [list "kumra model testbench"]
+    lappend lines ".include [file normalize [kumra::bench::environment SIGNOFF_HEADER]]"
+    lappend lines $card "" ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=1"
+    lappend lines "vsupply supply 0 {vdd}" "vidd supply vdd 0"
+    lappend lines "n1 vdd 0 trim0 trim1 trim2 trim3 trim4 out0 out1 out2 out3 fitted"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "vbit$bit level$bit 0 {bit$bit*vdd}" "rbit$bit level$bit trim$bit 1k"
+    }
+    for {set output 0} {$output < 4} {incr output} {
+        lappend lines "xload$output load$output load$output vdd vdd $load"
+        lappend lines "vout$output load$output out$output 0"
+    }
+    lappend lines ".end"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+proc timed_sweep {session temps names} {
+    set start [clock microseconds]
+    set rows {}
+    foreach temp $temps {
+        lappend rows [kumra::ngspice::operate $session $temp $names]
+    }
+    return [list $rows [expr {([clock microseconds] - $start) * 1e-6}]]
+}
+
+kumra::bench::main {
+    set folder [kumra::bench::environment SIGNOFF_DIR]
+    set vdd [kumra::bench::environment SIGNOFF_VDD]
+    set osdi [file normalize [file join $kumra::bench::root build model kumra.osdi]]
+    if {![file exists $osdi]} {
+        error "no compiled model at $osdi (make model)"
+    }
+
+    # block runs of the transistors at the run's corner
+    kumra::bench::begin
+    set session $kumra::bench::session
+    kumra::bench::supply $kumra::model::vnom $kumra::model::tnom 16
+    set sweep [dict create]
+    foreach temp $fitTemps {
+        set values [kumra::ngspice::operate $session $temp [concat $meters $nodes]]
+        dict set sweep $temp $values
+    }
+
+    set codes {}
+    foreach code {8 16 24} {
+        lappend codes [kumra::model::mean [kumra::bench::currents $code]]
+    }
+
+    set supply {}
+    foreach level {1.62 1.98} {
+        kumra::bench::supply $level $kumra::model::tnom 16
+        lappend supply $level [kumra::model::mean [kumra::bench::currents 16]]
+    }
+
+    kumra::bench::supply $kumra::model::vnom $kumra::model::tnom 16
+    set output {}
+    foreach shift {0 0.4} {
+        kumra::ngspice::setup $session [dict create shift $shift]
+        lassign [kumra::ngspice::operate $session $kumra::model::tnom {vout0#branch v(out0)}] current voltage
+        lappend output $voltage $current
+    }
+    kumra::ngspice::setup $session [dict create shift 0]
+
+    # check against temperatures the fit did not use, at the run's supply
+    kumra::bench::supply $vdd $kumra::model::tnom 16
+    lassign [timed_sweep $session $checkTemps $meters] transistors transistorTime
+    kumra::bench::finish
+
+    set parameters [kumra::model::fit [dict create sweep $sweep codes $codes supply $supply output $output]]
+    set card [kumra::model::card fitted $parameters]
+    set channel [open [file join $folder kumra_model.spice] w]
+    puts $channel "* kumra model card fitted at corner [kumra::bench::environment SIGNOFF_CORNER] by benches/model.tcl"
+    puts $channel $card
+    close $channel
+
+    # the model on the same sweep
+    set deck [model_deck [file join $folder kumra_model.sp] $card]
+    set model [kumra::ngspice::start $deck [file join $folder model.log] [list "osdi $osdi"]]
+    kumra::ngspice::setup $model [dict merge [dict create vdd $vdd] [kumra::bench::bits 16]]
+    lassign [timed_sweep $model $checkTemps $meters] predicted modelTime
+    set error [kumra::model::worst $predicted $transistors]
+
+    # drift of every code over temperature at both supply ends, against its own 27 C, 1.8 V value
+    set temps {}
+    for {set celsius -20} {$celsius <= 125} {incr celsius 5} {
+        lappend temps $celsius
+    }
+    set rise -Inf
+    set fall Inf
+    for {set code 0} {$code < 32} {incr code} {
+        kumra::ngspice::setup $model [dict merge [dict create vdd $kumra::model::vnom] [kumra::bench::bits $code]]
+        set reference [kumra::ngspice::operate $model $kumra::model::tnom $meters]
+        foreach level {1.62 1.98} {
+            kumra::ngspice::setup $model [dict create vdd $level]
+            lassign [timed_sweep $model $temps $meters] rows
+            lassign [kumra::trim::deviation $reference $rows] up down
+            set rise [expr {max($rise, $up)}]
+            set fall [expr {min($fall, $down)}]
+        }
+    }
+    kumra::ngspice::stop $model
+
+    kumra::bench::figure err_max_pct $error
+    kumra::bench::figure drift_max_pct $rise
+    kumra::bench::figure drift_min_pct $fall
+    kumra::bench::figure speedup [expr {$transistorTime / max($modelTime, 1e-6)}]
+    kumra::bench::figure transistor_s $transistorTime
+    kumra::bench::figure model_s $modelTime
+    kumra::bench::figure param_iptat_na [expr {1e9 * [dict get $parameters iptat]}]
+    kumra::bench::figure param_ictat_na [expr {1e9 * [dict get $parameters ictat]}]
+    foreach key {kptat kvbe tcr1 tcr2 base ksup kout vout_ref} {
+        kumra::bench::figure param_$key [dict get $parameters $key]
+    }
+}
