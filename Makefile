@@ -6,7 +6,7 @@ LEAVES := kumra_core kumra_ota kumra_startup kumra_leak kumra_trim
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 JOBS ?= 6
 
-.PHONY: all netlists layout model typical test check crossings clean
+.PHONY: all netlists layout model typical test check crossings yield clean
 
 all: typical
 
@@ -63,6 +63,13 @@ check: netlists layout model build/kumra_bias/kumra_bias.spice test
 crossings: netlists
 	-signoff run crossings/crossings.toml -j $(JOBS)
 	tclsh tools/crossings_record.tcl build/signoff/crossings/spec doc/crossings.rst "run of $$(date -u +%Y-%m-%d) at $$(git rev-parse --short HEAD)"
+
+# production trim over 200 mismatch samples a corner, recorded in doc/yield.rst, failures too
+yield: netlists layout
+	@rm -rf build/yield && mkdir -p build/yield
+	start=$$(date +%s); \
+	signoff sim yield/yield.toml yield --samples 200 --seed 1 -j $(JOBS) --out build/yield > build/yield/sim.log 2>&1; status=$$?; \
+	tclsh tools/yield_record.tcl build/yield/spec doc/yield.rst "run of $$(date -u +%Y-%m-%d) at $$(git rev-parse --short HEAD)" $$(( $$(date +%s) - start )) $$status
 
 clean:
 	rm -rf build

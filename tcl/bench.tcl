@@ -7,6 +7,7 @@ namespace eval kumra::bench {
     variable meters {vout0 vout1 vout2 vout3}
     variable session {}
     variable temp 27
+    variable level 1.8
     variable outputs [dict create]
 }
 
@@ -82,7 +83,9 @@ proc kumra::bench::bits {code} {
 proc kumra::bench::supply {vdd celsius {code ""}} {
     variable session
     variable temp
+    variable level
     set parameters [dict create vdd $vdd]
+    set level $vdd
     if {$code ne ""} {
         set parameters [dict merge $parameters [bits $code]]
     }
@@ -92,12 +95,19 @@ proc kumra::bench::supply {vdd celsius {code ""}} {
 
 # output currents at one code
 
+# The trim pins are set by altering their sources, because a reset reloads
+# the whole netlist and costs more than the operating point itself.
 proc kumra::bench::currents {code} {
     variable session
     variable meters
     variable temp
+    variable level
     variable outputs
-    kumra::ngspice::setup $session [bits $code]
+    set commands {}
+    dict for {bit value} [bits $code] {
+        lappend commands "alter v$bit dc = [expr {$value * $level}]"
+    }
+    kumra::ngspice::talk $session $commands
     set names [lmap meter $meters {string cat $meter #branch}]
     set values [kumra::ngspice::operate $session $temp $names]
     dict set outputs $code $values
