@@ -6,7 +6,7 @@ LEAVES := kumra_core kumra_ota kumra_startup kumra_leak kumra_trim
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 JOBS ?= 6
 
-.PHONY: all netlists layout model typical test check crossings yield clean
+.PHONY: all netlists layout model typical test check crossings yield curves clean
 
 all: typical
 
@@ -66,10 +66,18 @@ crossings: netlists
 
 # production trim over 200 mismatch samples a corner, recorded in doc/yield.rst, failures too
 yield: netlists layout
-	@rm -rf build/yield && mkdir -p build/yield
+	@rm -rf build/yield build/yield.log
 	start=$$(date +%s); \
-	signoff sim yield/yield.toml yield --samples 200 --seed 1 -j $(JOBS) --out build/yield > build/yield/sim.log 2>&1; status=$$?; \
+	signoff sim yield/yield.toml yield --samples 200 --seed 1 -j $(JOBS) --out build/yield > build/yield.log 2>&1; status=$$?; \
 	tclsh tools/yield_record.tcl build/yield/spec doc/yield.rst "run of $$(date -u +%Y-%m-%d) at $$(git rev-parse --short HEAD)" $$(( $$(date +%s) - start )) $$status
+
+# datasheet curves at the four corners of the lock and a picture of the drawn block
+curves: netlists layout
+	@rm -rf build/curves && mkdir -p build/curves
+	signoff sim doc/curves/curves.toml drift codes compliance psrr --samples 0 -j $(JOBS) --out build/curves/main
+	signoff sim doc/curves/curves.toml startup --samples 0 --at ramp=10u,1m -j $(JOBS) --out build/curves/startup
+	gnuplot -e "dir='build/curves'" doc/curves/curves.gp
+	$(PYTHON_EXE) doc/curves/layout.py build/layout/kumra_bias.gds doc/curves/layout.png
 
 clean:
 	rm -rf build
