@@ -9,11 +9,17 @@ kumra::bench::main {
     set result [kumra::trim::run kumra::bench::measure]
     set code [dict get $result code]
     set currents [kumra::bench::currents $code]
+
+    # untrimmed state at code 16, with the OTA's input difference and the R1 drop
+    set untrimmed [kumra::bench::currents 16]
+    lassign [kumra::ngspice::operate $kumra::bench::session 27 \
+        {v(xdut.xbias.va) v(xdut.xbias.vb) v(xdut.xbias.ve)}] va vb ve
     kumra::bench::finish
 
     set record [dict create corner [kumra::bench::environment SIGNOFF_CORNER] \
         seed [kumra::bench::environment SIGNOFF_SEED] code $code \
-        lsb [dict get $result lsb] currents $currents]
+        lsb [dict get $result lsb] currents $currents untrimmed $untrimmed \
+        offset [expr {$va - $vb}] drop [expr {$vb - $ve}] va $va]
     set channel [open [file join [kumra::bench::environment SIGNOFF_DIR] trim.result] w]
     puts $channel $record
     close $channel

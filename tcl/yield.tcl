@@ -13,21 +13,55 @@ proc kumra::yield::read_record {text} {
     if {[catch {dict size $text}]} {
         error "record is not a dict: \"[string range $text 0 60]\""
     }
-    foreach key {corner seed code currents} {
+    foreach key {corner seed code currents untrimmed offset drop va} {
         if {![dict exists $text $key]} {
             error "record lacks $key"
         }
     }
-    set currents [dict get $text currents]
-    if {[llength $currents] != 4} {
-        error "record has [llength $currents] output currents, not 4"
+    foreach key {currents untrimmed} {
+        set currents [dict get $text $key]
+        if {[llength $currents] != 4} {
+            error "record has [llength $currents] values in $key, not 4"
+        }
+        set index 0
+        foreach current $currents {
+            kumra::trim::check "$key output $index" $current
+            incr index
+        }
     }
-    set index 0
-    foreach current $currents {
-        kumra::trim::check "output $index" $current
-        incr index
+    foreach key {offset drop va} {
+        set value [dict get $text $key]
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            error "record's $key is not a finite number: \"$value\""
+        }
+    }
+    if {!([dict get $text drop] > 0.0 && [dict get $text va] > 0.0)} {
+        error "record's R1 drop and VA must be positive"
     }
     return $text
+}
+
+# Output error from the OTA's input difference, in percent. The OTA holds
+# VB = VA - offset, so the PTAT voltage across R1 is short by the offset and
+# the PTAT share of the current (from R2/R1 = 16.75) moves with it.
+proc kumra::yield::offset_error {offset drop va} {
+    set r [expr {16.75 * $drop / $va}]
+    set share [expr {$r / (1.0 + $r)}]
+    return [expr {-100.0 * $offset / $drop * $share}]
+}
+
+proc kumra::yield::stats {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "statistics need at least two values"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [dict create mean $mean sigma [expr {sqrt($squares / ($count - 1))}] \
+        min [tcl::mathfunc::min {*}$values] max [tcl::mathfunc::max {*}$values]]
 }
 
 proc kumra::yield::inside {currents} {

@@ -66,6 +66,65 @@ foreach corner $corners {
 lappend lines "   * - all" "     - $total" "     - $good" "     - [format %.1f [expr {100.0 * $good / $total}]] %" \
     "     - [expr {[llength $lost] / 2}]" ""
 
+# untrimmed spread, the OTA offset's share and the error after trim
+proc figure {value} { return [format %.2f $value] }
+lappend lines "Before and after trim" "---------------------" ""
+lappend lines "Untrimmed is OUT0 at code 16. The OTA offset is VA - VB at code 16, and its"
+lappend lines "share is the output error that it alone causes, through the PTAT voltage"
+lappend lines "across R1. The error after trim covers all four outputs against 100 nA." ""
+lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Corner" "     - Untrimmed mean (nA)" \
+    "     - Untrimmed sigma (%)" "     - Untrimmed range (nA)" "     - OTA offset sigma (mV)" \
+    "     - Offset share sigma (%)" "     - After trim sigma (%)" "     - After trim range (%)"
+set histogram [dict create]
+foreach corner $corners {
+    set untrimmed {}
+    set offsets {}
+    set shares {}
+    set errors {}
+    foreach record $records {
+        if {[dict get $record corner] ne $corner} {
+            continue
+        }
+        lappend untrimmed [expr {[lindex [dict get $record untrimmed] 0] * 1e9}]
+        lappend offsets [expr {[dict get $record offset] * 1e3}]
+        lappend shares [kumra::yield::offset_error [dict get $record offset] [dict get $record drop] [dict get $record va]]
+        foreach current [dict get $record currents] {
+            set error [expr {($current - 100e-9) / 1e-9}]
+            lappend errors $error
+            set bin [expr {int(floor($error / 0.5))}]
+            dict incr histogram [list $corner $bin]
+        }
+    }
+    set u [kumra::yield::stats $untrimmed]
+    set o [kumra::yield::stats $offsets]
+    set h [kumra::yield::stats $shares]
+    set e [kumra::yield::stats $errors]
+    lappend lines "   * - $corner" "     - [figure [dict get $u mean]]" \
+        "     - [figure [expr {100.0 * [dict get $u sigma] / [dict get $u mean]}]]" \
+        "     - [figure [dict get $u min]] to [figure [dict get $u max]]" \
+        "     - [figure [dict get $o sigma]]" "     - [figure [dict get $h sigma]]" \
+        "     - [figure [dict get $e sigma]]" "     - [figure [dict get $e min]] to [figure [dict get $e max]]"
+}
+lappend lines ""
+
+lappend lines "Error after trim, outputs per 0.5 % bin:" ""
+lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Bin (%)"
+foreach corner $corners {
+    lappend lines "     - $corner"
+}
+set bins [lsort -integer -unique [lmap key [dict keys $histogram] {lindex $key 1}]]
+foreach bin $bins {
+    lappend lines "   * - [format %.1f [expr {$bin * 0.5}]] to [format %.1f [expr {($bin + 1) * 0.5}]]"
+    foreach corner $corners {
+        set count 0
+        if {[dict exists $histogram [list $corner $bin]]} {
+            set count [dict get $histogram [list $corner $bin]]
+        }
+        lappend lines "     - $count"
+    }
+}
+lappend lines ""
+
 lappend lines "Misses" "------" ""
 set missed 0
 foreach corner $corners {
