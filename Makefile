@@ -60,7 +60,7 @@ check: netlists layout model build/kumra_bias/kumra_bias.spice test
 	test $$macro -eq 0 && test $$bias -eq 0
 
 # crossings outside the signed-off corners, recorded in doc/crossings.rst, failures too
-crossings: netlists
+crossings: netlists layout
 	-signoff run crossings/crossings.toml -j $(JOBS)
 	tclsh tools/crossings_record.tcl build/signoff/crossings/spec doc/crossings.rst "run of $$(date -u +%Y-%m-%d) at $$(git rev-parse --short HEAD)"
 
@@ -74,10 +74,20 @@ yield: netlists layout
 # datasheet curves at the four corners of the lock and a picture of the drawn block
 curves: netlists layout
 	@rm -rf build/curves && mkdir -p build/curves
-	signoff sim doc/curves/curves.toml drift codes compliance psrr --samples 0 -j $(JOBS) --out build/curves/main
+	signoff sim doc/curves/curves.toml drift codes compliance psrr rail --samples 0 -j $(JOBS) --out build/curves/main
 	signoff sim doc/curves/curves.toml startup --samples 0 --at ramp=10u,1m -j $(JOBS) --out build/curves/startup
 	gnuplot -e "dir='build/curves'" doc/curves/curves.gp
 	$(PYTHON_EXE) doc/curves/layout.py build/layout/kumra_bias.gds doc/curves/layout.png
+	$(MAKE) -s doc/curves/kumra_core.png SCHEMATIC_AREA="1840 800 -420 -360 1440 440"
+	$(MAKE) -s doc/curves/kumra_ota.png SCHEMATIC_AREA="1640 700 -500 -300 1140 400"
+
+# schematic figure: xschem prints the area as SVG, which names no font for its text
+doc/curves/%.png: xschem/%.sch
+	@mkdir -p build/curves $(HOME)/.xschem
+	xschem -x -q --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
+		--command "xschem print svg $(CURDIR)/build/curves/$*.raw.svg $(SCHEMATIC_AREA)" $< > build/curves/$*.log 2>&1
+	sed 's/<text /<text font-family="DejaVu Sans" /' build/curves/$*.raw.svg > build/curves/$*.svg
+	convert -density 96 -background white -flatten -resize 1400x -depth 8 build/curves/$*.svg $@
 
 clean:
 	rm -rf build

@@ -25,6 +25,7 @@ vo3 vo out3 0
 .control
 save i(vo0) i(vo1) i(vo2) i(vo3) v(vout)
 tran 0.2u 1350u 0 1u
+wrdata compliance.dat v(vout) i(vo0)
 let span = vector(4)
 let k = 0
 foreach out vo0 vo1 vo2 vo3

@@ -20,6 +20,13 @@ kumra::bench::main {
     set rows [kumra::bench::sweep $temps]
     kumra::bench::finish
 
+    # trimmed currents over temperature, for the datasheet's curves
+    set channel [open [file join [kumra::bench::environment SIGNOFF_DIR] drift.dat] w]
+    foreach celsius $temps row $rows {
+        puts $channel "$celsius $row"
+    }
+    close $channel
+
     lassign [kumra::trim::deviation $reference $rows] rise fall
     kumra::bench::figure dev_max_pct $rise
     kumra::bench::figure dev_min_pct $fall

@@ -3,8 +3,9 @@
 .tran 0.1u {tend} 0 {tend/3000}
 
 .control
-save i(vo0) i(vo1) i(vo2) i(vo3) v(tzero)
+save i(vo0) i(vo1) i(vo2) i(vo3) v(tzero) v(vdd)
 run
+wrdata startup.dat v(vdd) i(vo0)
 let tstart = v(tzero)[0]
 let tstop = time[length(time)-1]
 let tfrom = tstop - 20e-6

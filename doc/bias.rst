@@ -26,6 +26,14 @@ MNLS runs at three times the OTA load current at three times its width, so VX
 sits at one load VGS at every corner. MNLS inverts, so VA is the OTA's
 non-inverting input.
 
+Two MIM capacitors set the core's supply rejection. Supply ripple reaches VA
+through the OTA pair's gate-to-well capacitance and the coupling of the VA
+track to VG in the mirror array, and Q1 and Q2 rectify whatever ripple their
+emitters carry. CVA (22 x 22 um, about 1 pF) from VA to VSS lowers VA's
+share, and CVE (10 x 10 um, about 0.2 pF) from VE to VDD gives VE the same
+share, so the two base-emitter voltages shift alike and the PTAT voltage
+does not. CVA also adds phase to the loop. Both lie over the resistor bank.
+
 All PMOS devices that are ratioed to the core mirror are separate
 sky130_fd_pr__pfet_01v8 units of W = 1 um, L = 4 um. Wider devices fall into
 other model bins, which move the ratio by several percent and at L = 8 um
@@ -77,7 +85,8 @@ The smaller pair also sets the block's supply rejection. The pair's gates
 couple to its n-well, and so to VDD, and VA and VB are high-impedance nodes
 at 1 MHz. With the first pair of 106 um2 a side, a third to a half of any
 supply ripple appeared on VA and VB and was rectified by the bipolars. The
-present pair couples about a third as much.
+present pair couples about a third as much, and CVA and CVE in the core
+balance what remains.
 
 Start-up
 --------
@@ -113,11 +122,14 @@ the core current cancel, and the trip's spread comes from the pair and the
 three mirrors. Over 30 samples it is 4.2 mV sigma at the slow corner
 (17.9 to 38.3 mV) and 3.8 mV at the skew corner (24.1 to 42.3 mV).
 
-QB is coupled to VDD by CQB and by the drain junctions of MPO. A supply ramp
+QB is coupled to VDD by CQB (MIM, 4 x 4 um) and by the drain junctions of
+MPO. A supply ramp
 from 0 V therefore carries QB up with it, and the start-up is on before any
 core current flows. In a dip the NMOS mirror holds QB near VSS while the
 supply falls, the junction of MNF clamps it, and on the return CQB carries
-it up with the supply, so the start-up fires again. A dip that leaves the
+it up to about 0.7 V with the supply, so the start-up fires again even
+while VG, risen with the supply, leaves the comparator's own bias nearly
+off. A dip that leaves the
 core running is decided by the comparator, as at power-up. A fast supply
 step leaves SG on VDD through MSP, so MSU stays off.
 

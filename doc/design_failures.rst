@@ -118,7 +118,7 @@ at least 77 degrees on the schematic at the four corners and three
 temperatures.
 
 Start-up comparator tripping near zero drop
-----------------------------------------~~~
+-------------------------------------------
 
 The first comparator mirrored the VB-side share of an 8:4 pair into SG
 against three core units, so it released where the VB side carried 3 of its
@@ -130,7 +130,7 @@ tail and the core current cancel and the trip is n Vt ln(8/5). The slow
 corner gives 25.5 mV mean and 4.2 mV sigma over 30 samples.
 
 Start-up comparator too slow at nanoampere currents
-------------------------------------------------~~~
+---------------------------------------------------
 
 With mirrors of 64 um2 of gate a node, the comparator's nodes started from
 cut-off at power-up and after each overdrive, and at a few nanoamperes they
@@ -141,7 +141,7 @@ biased whichever way the pair is steered, and the comparator now re-arms
 in 16 to 27 us with the core held at a few nanoamperes.
 
 Core dropped after a hard release
---------------------------------~
+---------------------------------
 
 With the OTA's zero resistor, a start-up current into VX lifts VX above the
 compensation capacitor by that current times RZ. The first start-up device
@@ -154,7 +154,7 @@ RSU in series with MSU, and MSP lifts SG over a few microseconds, so the
 capacitor is charged before MSU is off.
 
 Start-up relaxation with an unlimited long start-up device
---------------------------------------------------------~~
+----------------------------------------------------------
 
 A long start-up device (W 0.42, L 16) with its gate pulled to VSS started
 slow corners well but oscillated with the core at tt and at ff, -20 C,
@@ -163,7 +163,7 @@ undershot into the dead zone and the comparator fired again. Limiting the
 start-up current to about 0.5 uA with RSU removed the overdrive that fed it.
 
 Start state lost when nothing conducts
-------------------------------------~~
+--------------------------------------
 
 A comparator output that is low for a start held its state on capacitance to
 VSS. Without a capacitor it rose with the supply through the PMOS drain
@@ -173,7 +173,7 @@ QB is now high for a start, so the same junctions and CQB carry it up with
 the supply and any ramp from 0 V starts with MSU on.
 
 Low-threshold comparator pair without drain voltage hot
-----------------------------------------------------~~~
+-------------------------------------------------------
 
 A pfet_01v8_lvt pair, chosen for current capacity at ss and -20 C, sat one
 small VSG above VB at 125 C while its drains sat one NMOS VGS above VSS, so
@@ -182,7 +182,7 @@ it ran in triode, lost its ratio and held the start-up half on at skew (final
 at ss and -20 C is covered by the bleed units.
 
 Gate line flooded during the start-up overdrive
---------------------------------------------~~~
+-----------------------------------------------
 
 The precharge's reference is made from VG, so while the start-up overdrove
 the core it asked for tens of microamperes and pushed the gate line 0.1 to
@@ -200,7 +200,7 @@ its precharge level there. The diode is now a stack of four L = 0.5 um
 devices.
 
 Start-up gate held up by junctions in a dip
-----------------------------------------~~~
+-------------------------------------------
 
 In the first circuit SG sat on its capacitor to VSS. In a dip to 0.4 or
 0.6 V it was clamped to the falling supply only through the PMOS drain
@@ -211,7 +211,7 @@ up with the supply, so the start-up fires again after a deep dip. The slow
 corner recovers in 55 to 62 us.
 
 Low-threshold dip detector leaking hot
-------------------------------------~~
+--------------------------------------
 
 A dip detector that stored the supply on a capacitor through a
 pfet_01v8_lvt diode and tied QB to VDD when the supply fell one low
@@ -221,7 +221,7 @@ start-up cell drew 110 and 177 nA at the fast and skew corners with it and
 without it, so it was removed.
 
 Trip measured on a hysteresis
-----------------------------~
+-----------------------------
 
 A variant with hysteresis on QB gave a DC sweep that jumped between the two
 branches near the trip, and a slow transient ramp read 8 mV apart up and
@@ -233,12 +233,61 @@ Ripple rectified again on the extracted core
 --------------------------------------------
 
 With the drawn core, OTA, trim bank and replicas extracted, the ripple shift
-rose to 0.51 to 1.05 % at the four corners, against at most 0.47 % on the
-schematic. An AC run at the slow corner shows 38 % of the ripple on VA and
+rose to 0.58 to 1.25 % at the four corners, against at most 0.47 % on the
+schematic. An AC run at the slow corner showed 38 % of the ripple on VA and
 40 % on VB, against 18 % and 32 % on the schematic, from the coupling of the
 VA and VB tracks in the core mirror array to VG (about 100 fF), which follows
-VDD. Capacitors of 1 pF from VA and VB to VSS bring the shift down to 0.03 to
-0.13 % but cost 16 degrees of phase margin (50 degrees at the fast corner,
--20 C), and 1 pF on VA alone keeps the margin but leaves 0.9 %. The row stays
-open in signoff/pending until the loop is compensated for capacitors on both
-nodes.
+VDD. The shift is the difference between the rectification in Q1, whose
+emitter is VA, and in Q2, whose emitter VE sat behind R1 with 13 % of the
+ripple. Three attempts were run at the slow corner with the leaves extracted.
+Capacitors of 1 pF from VA and VB to VSS gave 0.03 to 0.13 % but 50 degrees
+of phase margin at the fast corner, -20 C. A capacitor across R1 made VE
+follow VB and gave 0.63, 0.44 and 0.30 % for 0.5, 1 and 2 pF, at a cost of
+5 to 10 degrees, because it bypasses the resistor that sets the loop's gain.
+1 pF on VA alone kept the margin and left 0.9 %.
+
+The fix balances the two emitters instead of quietening them. CVA (MIM,
+22 x 22 um, about 1 pF) from VA to VSS lowers VA's ripple and adds phase,
+and CVE (MIM, 10 x 10 um, about 0.2 pF) from VE to VDD gives VE as much
+ripple as VA keeps, so Q1 and Q2 rectify alike. Both sit over the resistor
+bank with their bottom plates on a supply. The shift is now 0.003 to 0.21 %
+at the four corners and the phase margin at least 67.1 degrees, extracted
+(signoff sim of the ripple and loop benches, 2026-12-23). A shift of 0.1 pF
+either way in CVE moves the slow corner by about 0.4 %.
+
+Brown-out recovery slowed by the extracted gate line
+----------------------------------------------------
+
+After a dip to 0.4 V the slow corner took 119 us to recover with the leaves
+extracted, against 62 us on the schematic. In the dip VX stays on its
+capacitor while VG falls with the supply. On the return VG rose with VDD to
+0.95 V, 0.23 V above its operating level, so every core unit was nearly off.
+The comparator, biased from core units, then held QB at only 0.5 V, MI2N
+barely conducted, SG stayed at 0.8 V and MSU gave a few nanoamperes, so VG
+came down only at the operating current of MNLS, with the extracted wiring
+on it. CQB is now 4 x 4 um instead of 2 x 2 um, so QB rides up to about
+0.7 V with the supply and the start-up drives VX at once. The slow corner
+recovers in 74 to 88 us and the four corners in at most 88 us, extracted
+(signoff sim of the brownout bench, 2026-12-23). A 6 x 6 um CQB gained
+nothing further.
+
+Start-up time at the hot crossings
+----------------------------------
+
+On the schematic, the 10 us ramp settles in 84.4 us at ss, 1.62 V, 125 C
+with resistors high, 86.5 us at ff, 1.98 V, 125 C with resistors high, 78.4
+and 75.6 us at two more hot crossings (Crossings record), against the
+project's 75 us. During the ramp the comparator is starved, because its
+bias units sit on VG, which tracks the rising supply, so the start-up holds
+VX high until the ramp ends. VG then sits 0.14 V below its final level for
+a few microseconds and the trim current, at about ten times its final
+value, charges the mirror's gate line to 0.43 V against 0.315 V. The core
+settles within 20 us, and the rest is the gate line discharging through the
+input device, about 3.5 time constants of 14 us. Three attempts were run at
+ff, 125 C, resistors high on the schematic: 32 units of MSP instead of 16
+gave 85.9 us, RSU 1.5 times longer gave 91.1 us, and output mirror devices
+at a quarter of the area (W = 40 um, L = 10 um) gave 34.0 us. The last
+doubles the output-to-output sigma against the 0.3 % that the plan's
+after-trim budget holds, so it was not taken. The locked start-up limit of
+100 us holds at every crossing, and the row stays in signoff/pending with
+its best figure.

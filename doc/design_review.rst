@@ -206,9 +206,11 @@ as built and a row or run that covers it.
        179 us to recover, because VX and SG hold their charge.
      - serious
      - The comparator's output QB is high for a start and is carried up
-       with the supply by CQB and the PMOS drain junctions, so every
-       return from a dip below the junction clamp starts the core again.
-       The start-up current is limited to about 0.5 uA by RSU.
+       with the supply by CQB (4 x 4 um) and the PMOS drain junctions, so
+       every return from a dip below the junction clamp starts the core
+       again, even while VG, risen with the supply, leaves the comparator's
+       bias nearly off. The start-up current is limited to about 0.5 uA by
+       RSU.
      - the project's rows brownout_recovery and brownout_shift at every
        corner
    * - C4
@@ -216,8 +218,8 @@ as built and a row or run that covers it.
        falls below 55 with 50 % more wire load.
      - serious
      - A zero resistor of about 0.33 MOhm in series with the VX
-       capacitor. The margin is at least 77 degrees on the schematic and
-       66 degrees with the drawn leaves extracted.
+       capacitor, and CVA on VA. The margin is at least 67 degrees with
+       the drawn leaves extracted.
      - phase_margin (locked) and the project's phase_margin_design (at
        least 62 degrees) on the extracted leaves; the crossings record
    * - C5
@@ -231,10 +233,12 @@ as built and a row or run that covers it.
      - 50 mV peak to peak of 1 MHz supply ripple lowers every output by
        0.7 to 1.7 %.
      - serious
-     - The ripple reached VA and VB through the wide pair's gate-to-well
-       capacitance and was rectified by the bipolars. The smaller pair of
-       C1 couples a third as much, and the shift is at most 0.36 % on
-       the schematic.
+     - The ripple reached VA through the pair's gate-to-well capacitance
+       and the mirror array's wiring, and Q1 and Q2 rectified their
+       emitters' unequal shares. The smaller pair of C1 couples a third as
+       much, and CVA (VA to VSS, about 1 pF) and CVE (VE to VDD, about
+       0.2 pF) give both emitters the same share. The shift is at most
+       0.21 % with the drawn leaves extracted.
      - the project's row ripple_shift (ripple.shift_pct, at most 0.5 %)
        at every corner; the crossings record
    * - C7
@@ -251,8 +255,8 @@ as built and a row or run that covers it.
      - minor
      - None in this circuit. The cascode bias leg is shared by the four
        outputs.
-     - a figure in the datasheet, which is not built yet (listed in
-       signoff/pending)
+     - the rail bench of the datasheet's curves (benches/rail.sp), whose
+       figures the datasheet states
    * - C9
      - The start-up time is 82 to 104 us at some corners and crossings,
        and the gate line is charged by the trim current.
@@ -267,6 +271,8 @@ as built and a row or run that covers it.
      - The leaf schematics are device lists with net labels, so the
        topology cannot be read from the drawing.
      - minor
-     - Not done yet. The redraw comes with the datasheet's schematic
-       figures.
-     - listed in signoff/pending
+     - Every leaf schematic is redrawn with wires, the signal flowing left
+       to right and the reasons for the sizes beside the devices. The
+       netlists are unchanged.
+     - the datasheet's schematic figure of the core and OTA, and LVS of
+       kumra_bias against the netlists of the redrawn leaves

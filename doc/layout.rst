@@ -15,7 +15,10 @@ The core fills the left of the block. Its resistor bank takes two thirds of
 the core's width, the PMOS mirror array lies along the top edge to the right
 of the bank, and the bipolar array with MNLS above it forms a column at the
 core's right edge. The OTA sits in the free region under the PMOS array,
-between the bank and the bipolar column. The start-up cell stands to the
+between the bank and the bipolar column. The core's two ripple capacitors,
+CVA and CVE, lie over the right end of the resistor bank with their bottom
+plates on VSS and VDD, and reach the VA and VE trunks on metal3. The
+start-up cell stands to the
 right of the core at full height, and the trim bank with the leakage
 replicas forms one row above the start-up cell.
 
@@ -91,8 +94,9 @@ Checks
 
 Each leaf and the top are checked by signoff. The configuration of kind
 models (signoff/kumra.toml) lists the five drawn leaves with their layouts,
-so it runs DRC, LVS and extraction on each and simulates every row on the
-extracted leaves. The configuration of kind analog (signoff/kumra_bias.toml)
+so it extracts each with Magic and simulates every row on the extracted
+leaves. It runs no DRC or LVS of its own; the leaves are checked inside the
+whole block. The configuration of kind analog (signoff/kumra_bias.toml)
 checks the whole block, DRC with the PDK's KLayout deck and Magic's rules and
 LVS against a schematic composed from the leaf netlists, and runs the start-up
 bench on its flat extraction. Its planted fault leaves out the via that joins
@@ -108,9 +112,12 @@ abutment and add nothing.
 Schematic against extracted
 ---------------------------
 
-With the drawn leaves extracted, the worst phase margin fell from 76.9 to
-65.2 degrees (fast, -20 C, code 0), the start-up time stayed at 74.4 us
-(slow), the ripple shift rose from 0.47 to 1.25 % and the brown-out recovery
-from 62 to 119 us at the slow corner. The last two stay open in
-signoff/pending. Schematic figures are from signoff sim runs on the
-schematic netlists, extracted ones from the signoff run named in the README.
+The drawn leaves add about 100 fF from the VA and VB tracks to VG in the core
+mirror array, which follows VDD. With them extracted the ripple shift first
+rose from 0.47 to 1.25 % and the brown-out recovery from 62 to 119 us at the
+slow corner (Design failures). CVA, CVE and the larger CQB were sized on the
+extracted leaves. On the schematic, where VA couples less, CVE over-balances
+the two emitters at -20 C, and the tt crossing at 1.62 V, -20 C gives 0.53 %
+(Crossings record). The signed-off figures, extracted, are in the README's
+results table with the run that made them. Schematic figures are from
+signoff sim runs on the schematic netlists.

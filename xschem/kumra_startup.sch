@@ -4,112 +4,164 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -200 -170 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -200 -140 0 0 {name=p3 lab=VX}
-C {iopin.sym} -200 -110 0 0 {name=p4 lab=VG}
-C {iopin.sym} -200 -80 0 0 {name=p5 lab=VB}
-C {iopin.sym} -200 -50 0 0 {name=p6 lab=VE}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MTS[7:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 80 0 0 0 {name=l2 lab=VG}
-C {lab_pin.sym} 120 30 0 1 {name=l3 lab=TS}
-C {lab_pin.sym} 120 0 0 1 {name=l4 lab=VDD}
-T {tail, 8 core units, follows the core current} 180 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=MPB[7:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 170 0 1 {name=l5 lab=TS}
-C {lab_pin.sym} 80 200 0 0 {name=l6 lab=VB}
-C {lab_pin.sym} 120 230 0 1 {name=l7 lab=DB}
-C {lab_pin.sym} 120 200 0 1 {name=l8 lab=TS}
-T {8:5 pair, the VB side carries more below about 25 mV of R1 drop} 180 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 400 0 0 {name=MPE[4:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 370 0 1 {name=l9 lab=TS}
-C {lab_pin.sym} 80 400 0 0 {name=l10 lab=VE}
-C {lab_pin.sym} 120 430 0 1 {name=l11 lab=DE}
-C {lab_pin.sym} 120 400 0 1 {name=l12 lab=TS}
-T {core units, n-wells on TS} 180 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 600 0 0 {name=MNB[3:0] L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 570 0 1 {name=l13 lab=DB}
-C {lab_pin.sym} 80 600 0 0 {name=l14 lab=DB}
-C {lab_pin.sym} 120 630 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 120 600 0 1 {name=l16 lab=VSS}
-T {4 units a side, 32 um2, keep the trip sigma near 4 mV} 180 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 800 0 0 {name=MNG[3:0] L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 770 0 1 {name=l17 lab=DG}
-C {lab_pin.sym} 80 800 0 0 {name=l18 lab=DB}
-C {lab_pin.sym} 120 830 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 120 800 0 1 {name=l20 lab=VSS}
-T {VB-side share, turned up to VDD} 180 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MPG[7:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 680 0 0 0 {name=l22 lab=DG}
-C {lab_pin.sym} 720 30 0 1 {name=l23 lab=DG}
-C {lab_pin.sym} 720 0 0 1 {name=l24 lab=VDD}
-T {8 core units a side} 780 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 200 0 0 {name=MPO[7:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 170 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 680 200 0 0 {name=l26 lab=DG}
-C {lab_pin.sym} 720 230 0 1 {name=l27 lab=QB}
-C {lab_pin.sym} 720 200 0 1 {name=l28 lab=VDD}
-T {VB-side share, sources into QB} 780 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=CQB W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 700 370 0 1 {name=l29 lab=VDD}
-C {lab_pin.sym} 700 430 0 1 {name=l30 lab=QB}
-T {4 x 4 um: QB rides up to about 0.7 V with the supply, so a ramp from 0 or the return from a deep dip starts with MSU on} 780 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=MNE[3:0] L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 570 0 1 {name=l31 lab=DE}
-C {lab_pin.sym} 680 600 0 0 {name=l32 lab=DE}
-C {lab_pin.sym} 720 630 0 1 {name=l33 lab=VSS}
-C {lab_pin.sym} 720 600 0 1 {name=l34 lab=VSS}
-T {as MNB} 780 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=MNF[3:0] L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 770 0 1 {name=l35 lab=QB}
-C {lab_pin.sym} 680 800 0 0 {name=l36 lab=DE}
-C {lab_pin.sym} 720 830 0 1 {name=l37 lab=VSS}
-C {lab_pin.sym} 720 800 0 1 {name=l38 lab=VSS}
-T {VE-side share, sinks from QB} 780 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MKB[1:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 1280 0 0 0 {name=l40 lab=VG}
-C {lab_pin.sym} 1320 30 0 1 {name=l41 lab=DB}
-C {lab_pin.sym} 1320 0 0 1 {name=l42 lab=VDD}
-T {2 core units into each side keep the mirrors biased while the pair is steered hard} 1380 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=MKE[1:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 170 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 1280 200 0 0 {name=l44 lab=VG}
-C {lab_pin.sym} 1320 230 0 1 {name=l45 lab=DE}
-C {lab_pin.sym} 1320 200 0 1 {name=l46 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MSP[15:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 -30 0 1 {name=l47 lab=VDD}
-C {lab_pin.sym} 1880 0 0 0 {name=l48 lab=VG}
-C {lab_pin.sym} 1920 30 0 1 {name=l49 lab=SG}
-C {lab_pin.sym} 1920 0 0 1 {name=l50 lab=VDD}
-T {16 core units lift SG once QB falls, and starve MSR while VG is overdriven} 1980 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 200 0 0 {name=MSR L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 170 0 1 {name=l51 lab=VDD}
-C {lab_pin.sym} 1880 200 0 0 {name=l52 lab=SG}
-C {lab_pin.sym} 1920 230 0 1 {name=l53 lab=SG}
-C {lab_pin.sym} 1920 200 0 1 {name=l54 lab=VDD}
-T {diode, as MSU, so MSU copies its current} 1980 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=MI2N L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 370 0 1 {name=l55 lab=SG}
-C {lab_pin.sym} 1880 400 0 0 {name=l56 lab=QB}
-C {lab_pin.sym} 1920 430 0 1 {name=l57 lab=RS}
-C {lab_pin.sym} 1920 400 0 1 {name=l58 lab=VSS}
-T {on while QB is high} 1980 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1900 600 0 0 {name=RSG[5:0] L=112.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1900 570 0 1 {name=l59 lab=RS,rsg[4:0]}
-C {lab_pin.sym} 1900 630 0 1 {name=l60 lab=rsg[4:0],VSS}
-C {lab_pin.sym} 1880 600 0 0 {name=l61 lab=VSS}
-T {6 segments, about 0.7 MOhm, set the diode current} 1980 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MSU L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 -30 0 1 {name=l62 lab=VDD}
-C {lab_pin.sym} 2480 0 0 0 {name=l63 lab=SG}
-C {lab_pin.sym} 2520 30 0 1 {name=l64 lab=SU}
-C {lab_pin.sym} 2520 0 0 1 {name=l65 lab=VDD}
-T {pulls VX up while SG is low, long so its VSG stays above VDD/2, replica MRX in kumra_leak} 2580 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2500 400 0 0 {name=RSU[26:0] L=112.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2500 370 0 1 {name=l66 lab=SU,rsu[25:0]}
-C {lab_pin.sym} 2500 430 0 1 {name=l67 lab=rsu[25:0],VX}
-C {lab_pin.sym} 2480 400 0 0 {name=l68 lab=VSS}
-T {27 segments, about 3 MOhm, hold the start-up current between 0.3 and 0.55 uA at every corner} 2580 390 0 0 0.2 0.2 {}
+C {iopin.sym} -100 -600 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -100 280 0 1 {name=p2 lab=VSS}
+C {iopin.sym} 2420 -200 0 0 {name=p3 lab=VX}
+C {iopin.sym} -100 -560 0 1 {name=p4 lab=VG}
+C {iopin.sym} -100 -260 0 1 {name=p5 lab=VB}
+C {iopin.sym} -100 -80 0 1 {name=p6 lab=VE}
+N -100 -600 2320 -600 {}
+N -100 280 2320 280 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -480 0 0 {name=MTS[7:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 580 -510 580 -600 {}
+N 580 -480 580 -510 {}
+T {tail, 8 core units,
+follows the core current} 610 -530 0 0 0.2 0.2 {}
+N -100 -560 1060 -560 {}
+N 520 -560 520 -480 {}
+N 520 -480 540 -480 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -260 0 0 {name=MPB[7:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -260 0 0 {name=MPE[4:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 440 -260 440 -290 {}
+N 440 -290 440 -360 {}
+N 440 -360 820 -360 {}
+N 820 -360 820 -290 {}
+N 820 -260 820 -290 {}
+N 580 -450 580 -360 {}
+C {lab_wire.sym} 500 -360 0 0 {name=l1 lab=TS}
+N -100 -260 400 -260 {}
+N -100 -80 740 -80 {}
+N 740 -80 740 -260 {}
+N 740 -260 780 -260 {}
+T {8:5 pair, the VB side
+carries more below about
+25 mV of R1 drop} 250 -340 0 0 0.2 0.2 {}
+T {core units,
+n-wells on TS} 860 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -480 0 0 {name=MKB[1:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 220 -510 220 -600 {}
+N 220 -480 220 -510 {}
+N 160 -560 160 -480 {}
+N 160 -480 180 -480 {}
+N 220 -450 220 -140 {}
+N 220 -140 440 -140 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -480 0 0 {name=MKE[1:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1020 -510 1020 -600 {}
+N 1020 -480 1020 -510 {}
+N 960 -560 960 -480 {}
+N 960 -480 980 -480 {}
+N 1020 -450 1020 -140 {}
+N 1020 -140 820 -140 {}
+T {2 core units into each side keep the mirrors
+biased while the pair is steered hard} 250 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 160 0 1 {name=MNB[3:0] L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 440 190 440 280 {}
+N 440 160 440 190 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=MNG[3:0] L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 620 190 620 280 {}
+N 620 160 620 190 {}
+N 440 -230 440 130 {}
+C {lab_wire.sym} 440 -20 1 0 {name=l2 lab=DB}
+N 480 160 580 160 {}
+N 530 160 530 80 {}
+N 530 80 440 80 {}
+T {4 units a side, 32 um2,
+keep the trip sigma
+near 4 mV} 250 200 0 0 0.2 0.2 {}
+T {VB-side share,
+turned up to VDD} 650 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 160 0 1 {name=MNE[3:0] L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 820 190 820 280 {}
+N 820 160 820 190 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 160 0 0 {name=MNF[3:0] L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1340 190 1340 280 {}
+N 1340 160 1340 190 {}
+N 820 -230 820 130 {}
+C {lab_wire.sym} 820 -20 1 0 {name=l3 lab=DE}
+N 860 160 1300 160 {}
+N 890 160 890 80 {}
+N 890 80 820 80 {}
+T {as MNB} 880 200 0 0 0.2 0.2 {}
+T {VE-side share,
+sinks from QB} 1370 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -480 0 1 {name=MPG[7:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1180 -510 1180 -600 {}
+N 1180 -480 1180 -510 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 -480 0 0 {name=MPO[7:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1340 -510 1340 -600 {}
+N 1340 -480 1340 -510 {}
+N 620 130 620 40 {}
+N 620 40 1180 40 {}
+N 1180 40 1180 -450 {}
+C {lab_wire.sym} 1100 40 0 0 {name=l4 lab=DG}
+N 1220 -480 1300 -480 {}
+N 1260 -480 1260 -400 {}
+N 1260 -400 1180 -400 {}
+T {8 core units
+a side} 1080 -420 0 0 0.2 0.2 {}
+T {VB-side share,
+sources into QB} 1370 -420 0 0 0.2 0.2 {}
+N 1340 -450 1340 130 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -260 0 0 {name=CQB W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 1500 -290 1500 -600 {}
+N 1500 -230 1500 -100 {}
+N 1340 -100 1680 -100 {}
+C {lab_wire.sym} 1420 -100 0 0 {name=l5 lab=QB}
+T {4 x 4 um: QB rides up
+to about 0.7 V with the
+supply, so a ramp from 0
+or the return from a
+deep dip starts with
+MSU on} 1560 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -480 0 0 {name=MSP[15:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1720 -510 1720 -600 {}
+N 1720 -480 1720 -510 {}
+C {lab_pin.sym} 1680 -480 0 0 {name=l6 lab=VG}
+T {16 core units lift SG
+once QB falls, and starve
+MSR while VG is overdriven} 1750 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 -480 0 0 {name=MSR L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1980 -510 1980 -600 {}
+N 1980 -480 1980 -510 {}
+N 1940 -480 1920 -480 {}
+N 1920 -480 1920 -400 {}
+N 1920 -400 1980 -400 {}
+T {diode, as MSU,
+so MSU copies
+its current} 2010 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -100 0 0 {name=MI2N L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1720 -450 1720 -130 {}
+N 1980 -450 1980 -360 {}
+N 1720 -360 2140 -360 {}
+N 2140 -360 2140 -480 {}
+N 2140 -480 2180 -480 {}
+C {lab_wire.sym} 1820 -360 0 0 {name=l7 lab=SG}
+N 1720 -100 1820 -100 {}
+C {lab_pin.sym} 1820 -100 0 1 {name=l8 lab=VSS}
+T {on while QB is high} 1750 -50 0 0 0.2 0.2 {}
+N 1720 -70 1720 -10 {}
+C {lab_wire.sym} 1720 -20 1 0 {name=l9 lab=RS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1720 60 0 0 {name=RSG[5:0] L=112.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1720 30 0 0 {name=l10 lab=RS,rsg[4:0]}
+C {lab_pin.sym} 1720 90 0 0 {name=l11 lab=rsg[4:0],VSS}
+N 1700 60 1600 60 {}
+N 1600 60 1600 280 {}
+T {6 segments, about 0.7 MOhm,
+set the diode current} 1750 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -480 0 0 {name=MSU L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 2220 -510 2220 -600 {}
+N 2220 -480 2220 -510 {}
+N 2220 -450 2220 -300 {}
+C {lab_wire.sym} 2220 -330 1 0 {name=l12 lab=SU}
+T {pulls VX up while SG is low,
+long so its VSG stays
+above VDD/2, replica MRX
+in kumra_leak} 2250 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2220 -230 0 0 {name=RSU[26:0] L=112.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2220 -260 0 0 {name=l13 lab=SU,rsu[25:0]}
+C {lab_pin.sym} 2220 -200 0 0 {name=l14 lab=rsu[25:0],VX}
+N 2200 -230 2100 -230 {}
+N 2100 -230 2100 280 {}
+T {27 segments, about 3 MOhm, hold
+the start-up current between
+0.3 and 0.55 uA at every corner} 2250 -170 0 0 0.2 0.2 {}
