@@ -68,7 +68,7 @@ crossings: netlists layout
 yield: netlists layout
 	@rm -rf build/yield build/yield.log
 	start=$$(date +%s); \
-	signoff sim yield/yield.toml yield --samples 200 --seed 1 -j $(JOBS) --out build/yield > build/yield.log 2>&1; status=$$?; \
+	signoff sim yield/yield.toml yield --corner tt,slow,fast,skew --samples 200 --seed 1 -j $(JOBS) --out build/yield > build/yield.log 2>&1; status=$$?; \
 	tclsh tools/yield_record.tcl build/yield/spec doc/yield.rst "run of $$(date -u +%Y-%m-%d) at $$(git rev-parse --short HEAD)" $$(( $$(date +%s) - start )) $$status
 
 # datasheet curves at the four corners of the lock and a picture of the drawn block
