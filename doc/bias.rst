@@ -122,12 +122,12 @@ the core current cancel, and the trip's spread comes from the pair and the
 three mirrors. Over 30 samples it is 4.2 mV sigma at the slow corner
 (17.9 to 38.3 mV) and 3.8 mV at the skew corner (24.1 to 42.3 mV).
 
-QB is coupled to VDD by CQB (MIM, 4 x 4 um) and by the drain junctions of
+QB is coupled to VDD by CQB (MIM, 6 x 6 um) and by the drain junctions of
 MPO. A supply ramp
 from 0 V therefore carries QB up with it, and the start-up is on before any
 core current flows. In a dip the NMOS mirror holds QB near VSS while the
 supply falls, the junction of MNF clamps it, and on the return CQB carries
-it up to about 0.7 V with the supply, so the start-up fires again even
+it up to about 0.9 V with the supply, so the start-up fires again even
 while VG, risen with the supply, leaves the comparator's own bias nearly
 off. A dip that leaves the
 core running is decided by the comparator, as at power-up. A fast supply

@@ -265,11 +265,15 @@ capacitor while VG falls with the supply. On the return VG rose with VDD to
 The comparator, biased from core units, then held QB at only 0.5 V, MI2N
 barely conducted, SG stayed at 0.8 V and MSU gave a few nanoamperes, so VG
 came down only at the operating current of MNLS, with the extracted wiring
-on it. CQB is now 4 x 4 um instead of 2 x 2 um, so QB rides up to about
-0.7 V with the supply and the start-up drives VX at once. The slow corner
-recovers in 74 to 88 us and the four corners in at most 88 us, extracted
-(signoff sim of the brownout bench, 2026-12-23). A 6 x 6 um CQB gained
-nothing further.
+on it. A CQB of 4 x 4 um instead of 2 x 2 um let QB ride up to about 0.7 V
+with the supply, and the four corners recovered in at most 88 us. The
+crossing at ss, 1.62 V, -20 C with resistors low still took 105 us after the
+dip to 0.4 V: QB sat between 0.4 and 0.7 V while the comparator's own bias
+was low, MI2N let SG rise once before the core had started, and the start-up
+fired a second time 20 us later. CQB is now 6 x 6 um, so QB rides up to
+about 0.9 V, and that crossing recovers in 65 us and the four corners in 57
+to 60 us, extracted (signoff sim of the brownout bench, 2026-12-23). A
+3 x 3 um CQB took 157 us at the same crossing.
 
 Start-up time at the hot crossings
 ----------------------------------

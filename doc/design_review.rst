@@ -206,7 +206,7 @@ as built and a row or run that covers it.
        179 us to recover, because VX and SG hold their charge.
      - serious
      - The comparator's output QB is high for a start and is carried up
-       with the supply by CQB (4 x 4 um) and the PMOS drain junctions, so
+       with the supply by CQB (6 x 6 um) and the PMOS drain junctions, so
        every return from a dip below the junction clamp starts the core
        again, even while VG, risen with the supply, leaves the comparator's
        bias nearly off. The start-up current is limited to about 0.5 uA by

@@ -19,7 +19,7 @@ set mi2n_w 0.42
 set mi2n_l 1
 
 # capacitor, W and L in um
-set cqb_size 4
+set cqb_size 6
 
 # resistor chains
 set seg_l 112.5

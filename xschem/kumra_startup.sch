@@ -102,13 +102,13 @@ a side} 1080 -420 0 0 0.2 0.2 {}
 T {VB-side share,
 sources into QB} 1370 -420 0 0 0.2 0.2 {}
 N 1340 -450 1340 130 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -260 0 0 {name=CQB W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -260 0 0 {name=CQB W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 1500 -290 1500 -600 {}
 N 1500 -230 1500 -100 {}
 N 1340 -100 1680 -100 {}
 C {lab_wire.sym} 1420 -100 0 0 {name=l5 lab=QB}
-T {4 x 4 um: QB rides up
-to about 0.7 V with the
+T {6 x 6 um: QB rides up
+to about 0.9 V with the
 supply, so a ramp from 0
 or the return from a
 deep dip starts with
