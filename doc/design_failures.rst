@@ -278,20 +278,20 @@ to 60 us, extracted (signoff sim of the brownout bench, 2026-12-23). A
 Start-up time at the hot crossings
 ----------------------------------
 
-On the schematic, the 10 us ramp settles in 84.4 us at ss, 1.62 V, 125 C
-with resistors high, 86.5 us at ff, 1.98 V, 125 C with resistors high, 78.4
-and 75.6 us at two more hot crossings (Crossings record), against the
-project's 75 us. During the ramp the comparator is starved, because its
-bias units sit on VG, which tracks the rising supply, so the start-up holds
-VX high until the ramp ends. VG then sits 0.14 V below its final level for
-a few microseconds and the trim current, at about ten times its final
-value, charges the mirror's gate line to 0.43 V against 0.315 V. The core
-settles within 20 us, and the rest is the gate line discharging through the
-input device, about 3.5 time constants of 14 us. Three attempts were run at
-ff, 125 C, resistors high on the schematic: 32 units of MSP instead of 16
-gave 85.9 us, RSU 1.5 times longer gave 91.1 us, and output mirror devices
-at a quarter of the area (W = 40 um, L = 10 um) gave 34.0 us. The last
-doubles the output-to-output sigma against the 0.3 % that the plan's
-after-trim budget holds, so it was not taken. The locked start-up limit of
-100 us holds at every crossing, and the row stays in signoff/pending with
-its best figure.
+With the drawn leaves extracted, the 10 us ramp settles in 86.3 us at ff,
+1.98 V, 125 C with resistors high, 85.4 us at ss, 1.62 V, 125 C with
+resistors high, and 78.8 and 75.8 us at two more hot crossings (Crossings
+record), against the project's 75 us. During a fast ramp CQB carries QB up
+with the supply, and the comparator takes 1 to 2 us after the ramp to pull
+it down, so the start-up holds VX high until then. VG then sits 0.14 V below
+its final level for a few microseconds and the trim current, at about ten
+times its final value, charges the mirror's gate line to 0.43 V against
+0.315 V. The core settles within 20 us, and the rest is the gate line
+discharging through the input device, about 3.5 time constants of 14 us.
+Three attempts were run at ff, 125 C, resistors high on the schematic: 32
+units of MSP instead of 16 gave 85.9 us, RSU 1.5 times longer gave 91.1 us,
+and output mirror devices at a quarter of the area (W = 40 um, L = 10 um)
+gave 34.0 us. The last doubles the output-to-output sigma against the 0.3 %
+that the plan's after-trim budget holds, so it was not taken. The locked
+start-up limit of 100 us holds at every crossing, and the row stays in
+signoff/pending with its best figure.
