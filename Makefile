@@ -74,8 +74,8 @@ yield: netlists layout
 # datasheet curves at the four corners of the lock and a picture of the drawn block
 curves: netlists layout
 	@rm -rf build/curves && mkdir -p build/curves
-	signoff sim doc/curves/curves.toml drift codes compliance psrr rail --samples 0 -j $(JOBS) --out build/curves/main
-	signoff sim doc/curves/curves.toml startup --samples 0 --at ramp=10u,1m -j $(JOBS) --out build/curves/startup
+	signoff sim doc/curves/curves.toml drift codes compliance psrr rail --corner tt,slow,fast,skew --samples 0 -j $(JOBS) --out build/curves/main
+	signoff sim doc/curves/curves.toml startup --corner tt,slow,fast,skew --samples 0 --at ramp=10u,1m -j $(JOBS) --out build/curves/startup
 	gnuplot -e "dir='build/curves'" doc/curves/curves.gp
 	$(PYTHON_EXE) doc/curves/layout.py build/layout/kumra_bias.gds doc/curves/layout.png
 	$(MAKE) -s doc/curves/kumra_core.png SCHEMATIC_AREA="1840 800 -420 -360 1440 440"
