@@ -76,7 +76,45 @@ sky130_fd_pr__pfet_01v8, W = 4 um, L = 2 um, from VDD) in every bench.
 Electrical characteristics
 --------------------------
 
-@@characteristics@@
+Figures from ``signoff run`` of both configurations in the clean CI run of
+2026-12-23 at 6f2868e, over the four corners of the lock: tt (1.8 V, 27 C),
+slow (ss, 1.62 V, -20 C, resistors and capacitors high), fast (ff, 1.98 V,
+125 C, low) and skew (fs, 1.62 V, 125 C, low). The five drawn leaves are
+simulated from their extraction and kumra_mirror from its schematic, with
+estimated wire loads on the top's own nets. Temperature and supply are swept
+where the conditions say so. Mismatch figures are over 30 samples a corner.
+
+=====================================  ===========================  ========  ========  ========  ======
+Parameter                              Conditions                   Min       Typ       Max       Unit
+=====================================  ===========================  ========  ========  ========  ======
+Output current, untrimmed              code 16, tt                            101.6               nA
+Output current, untrimmed              code 16, every corner        91.3                121.6     nA
+Output current after trim              27 C, 1.8 V, mismatch        98.25               101.42    nA
+LSB                                    27 C, 1.8 V, mismatch        1.56                2.24      nA
+Trim range to spare, below 100 nA      code 0, mismatch             5.9                           LSB
+Trim range to spare, above 100 nA      code 31, mismatch            5.0                           LSB
+Drift after trim                       -20 to 125 C, 1.62 to        -1.19               +1.81     %
+                                       1.98 V, against 27 C, 1.8 V
+Supply current, outputs excluded       code 16, tt                            484.5               nA
+Output current change                  0.3 to 1.4 V                                     0.45      %
+Start-up time                          10 us ramp                                       73.7      us
+Start-up time, flat extraction         10 us ramp, kumra_bias                           73.7      us
+Start-up time                          1 ms ramp                                        0         us
+Brown-out recovery                     dips to 0.4 to 1.2 V, step   57.0                59.8      us
+                                       1.62 to 1.98 V
+Output change after brown-out                                                           0.35      %
+Average shift under supply ripple      50 mV pp, 1 MHz              0.006               0.22      %
+OTA loop phase margin                  -20, 27, 125 C, codes 0, 31  67.1                          deg
+OTA input pair drain-source voltage    code 16                      107                           mV
+Start-up drive in the dead zone        VSG over VDD, mismatch       0.755                         
+Start-up comparator trip, sigma        slow, mismatch                                   3.5       mV
+Model against transistors              -10 to 115 C, code 16                            0.16      %
+=====================================  ===========================  ========  ========  ========  ======
+
+The start-up time counts from the supply reaching 1.62 V; with the 1 ms ramp
+every output is settled by then. The brown-out recovery counts from the
+supply regaining 1.62 V, or from the step's edge, until every output stays
+within 2 % of its final value.
 
 Trim procedure
 --------------
@@ -96,7 +134,46 @@ ngspice measurement command.
 Offsets and errors before and after trim
 ----------------------------------------
 
-@@errors@@
+Untrimmed, at code 16, the output spreads over the corners from 91.3 nA
+(slow) to 121.5 nA (skew) without mismatch, and the yield record's 200
+mismatch samples a corner widen that to 83.2 to 134.5 nA, a sigma of 3.7 %
+at every corner (Trim yield, run of 2026-12-23 at 6f2868e). The trim range covers code-16
+currents from about 79 to 138 nA with one LSB to spare at each end, and the
+trim_range rows hold that margin over 30 samples at every corner.
+
+The OTA's input difference VA - VB at code 16 has a sigma of 2.75 mV over
+the same samples, against 1.7 mV in the plan, because the input pair was
+reduced to 35 um2 a side to keep its drain voltage at the skew corner
+(Design failures). It shortens or lengthens the PTAT voltage across R1, and
+alone moves the output with a sigma of 3.0 %, about two thirds of the
+untrimmed variance. The trim removes it at 27 C, and what remains is the
+tilt that it gives the PTAT part over temperature.
+
+After trim, all four outputs of all 800 samples lie within 97 to 103 nA.
+The error sigma is 0.64 to 0.72 % a corner and the extremes are -2.17 % and
++1.87 % (skew). The drift after trim, against each output's own 27 C,
+1.8 V value, is +1.81 % and -1.19 % at worst without mismatch (skew,
+1.62 V, CI run) and +3.11 % and -1.75 % over 20 mismatch samples at the fast
+and skew corners (Crossings record).
+
+========================================  ==========  ============================
+After-trim error at 27 C                  Plan        As built
+========================================  ==========  ============================
+Quantisation, half an LSB                 1.15 %      0.9 to 1.2 % (LSB 1.8 to 2.3 %)
+LSB estimate and non-linearity of bank    0.5 %       in the total below
+Output-to-output mismatch, 3.5 sigma      1.05 %      in the total below
+Settling and measurement                  0.1 %       operating points, none
+Total                                     2.8 %       -2.17 to +1.87 % over 800 samples
+========================================  ==========  ============================
+
+========================================  ==========  ============================
+Drift after trim, -20 to 125 C            Plan        As built
+========================================  ==========  ============================
+Curvature, resistor tc2, supply, leakage  2.2 %       +1.81 / -1.19 %
+Tilt from the OTA offset, 3 sigma         1.4 %       +3.11 / -1.75 % in all
+Total                                     3.6 %       +3.11 / -1.75 %
+========================================  ==========  ============================
+
 
 Behavioural model
 -----------------
@@ -121,13 +198,33 @@ tcr2 take what the resistors, mirrors and leakage leave. The bench then
 compares the model with the transistors at -10, 15, 40, 75, 100 and 115 C,
 none of them used by the fit, at code 16 and the corner's supply.
 
-@@model@@
+=========  ========  ========  ========  ========  ========  ========  ========  ========  =========
+Corner     iptat     ictat     kptat     kvbe      tcr1      tcr2      base      ksup      kout
+           (nA)      (nA)      (1/K)     (1/K)     (1/K)     (1/K2)              (1/V)     (1/V)
+=========  ========  ========  ========  ========  ========  ========  ========  ========  =========
+tt         61.39     40.16     3.477e-3  3.506e-3  5.61e-4   1.19e-6   38.79     6.70e-3   1.76e-3
+slow       55.70     36.54     3.426e-3  3.493e-3  5.46e-4   1.49e-6   38.79     6.11e-3   1.57e-3
+fast       69.67     45.44     3.565e-3  3.516e-3  5.91e-4   6.4e-7    38.79     7.45e-3   1.99e-3
+skew       72.15     47.14     3.618e-3  3.500e-3  6.09e-4   2.8e-7    38.66     7.42e-3   1.42e-3
+=========  ========  ========  ========  ========  ========  ========  ========  ========  =========
+
+vout_ref is 0.82 to 0.86 V, the output voltage that the front-end device
+sets at 27 C, and the four gains are 1 at every corner without mismatch.
+Against the transistors the model is within 0.019 % (tt), 0.091 % (slow),
+0.159 % (fast) and 0.155 % (skew). Over every code from 0 to 31, -20 to
+125 C and 1.62 to 1.98 V, each code against its own 27 C, 1.8 V value, the
+model drifts by +0.47 to +1.75 % and -1.16 to -1.19 %, inside the project's
+row of ±5 %. On the same six temperatures the model's operating points took
+5.5 to 6.0 ms and the transistors' 3.1 to 5.3 s, so the model is 520 to 930
+times faster (all from the same CI run). With R2A and R2B at half length, a
+planted fault, the fitted model carries a fall of 10.7 % (tt) and 10.3 %
+(fast) in signoff sim runs of the patched copy, and the drift row fails.
 
 Curves
 ------
 
 Every curve is from ``make curves``: the macro with its drawn leaves
-extracted at the four corners of the lock, code 16 unless stated (@@curvesrun@@).
+extracted at the four corners of the lock, code 16 unless stated (run of 2026-12-23 at 765fa60).
 
 .. image:: curves/temperature.png
    :alt: trimmed output current against temperature
@@ -153,10 +250,19 @@ Start-up from 0 V at the 10 us and the 1 ms supply ramp.
 .. image:: curves/psrr.png
    :alt: supply rejection against frequency
 
-Change of the output per volt on VDD, loads on a quiet supply. @@psrr@@
+Change of the output per volt on VDD, loads on a quiet supply. At 1 MHz the
+output moves by 18 to 29 % per volt, so 50 mV peak to peak of ripple
+modulates it by at most 0.72 % peak. The average shift that the ripple
+leaves, which the trim cannot remove, is 0.006 to 0.22 % at the four
+corners (CI run) and at most 0.26 % at the crossings (Crossings record).
 
 .. image:: curves/rail.png
    :alt: other outputs while OUT0 is held at a rail
 
-OUT1 while OUT0 is held at 0 V (250 to 301 us) and at VDD (550 to 601 us).
-@@rail@@
+OUT1 while OUT0 is held at 0 V (250 to 301 us) and at VDD (550 to 601 us),
+each through 1 kOhm. With OUT0 at 0 V its cascode's source collapses and
+kicks the shared gate and cascode lines, and the other three outputs fall
+by 9.2 % (tt) to 18.8 % (skew). They are back within 2 % of their earlier
+value 20.6 to 26.7 us after release. With OUT0 at VDD they move by 3.1 to
+7.5 % and are within 2 % as soon as it is released (benches/rail.sp, same
+run).

@@ -30,16 +30,16 @@ edge. Signals between the cells run on metal3, with VX on metal4 down the gap
 between the core and the start-up cell. The OTA's inputs reach the VA and VB
 trunks under the core's resistor bank, VB on metal3 over the VA trunk.
 
-============  ===========  ===========  ===========
-Cell          Width (um)   Height (um)  Area (um2)
-============  ===========  ===========  ===========
-kumra_core    360.50       126.90       45,747
-kumra_ota     95.30        94.10        8,968
-kumra_startup 80.20        124.99       10,024
-kumra_trim    62.55        13.34        834
-kumra_leak    18.98        13.34        253
-kumra_bias    446.53       143.30       63,988
-============  ===========  ===========  ===========
+==============  ===========  ===========  ===========
+Cell            Width (um)   Height (um)  Area (um2)
+==============  ===========  ===========  ===========
+kumra_core      360.62       126.90       45,763
+kumra_ota       95.30        94.10        8,968
+kumra_startup   80.20        124.99       10,024
+kumra_trim      62.55        13.34        834
+kumra_leak      18.98        13.34        253
+kumra_bias      446.53       143.30       63,988
+==============  ===========  ===========  ===========
 
 The OTA is placed inside the core's outline, so the areas of the leaves add up
 to more than the block. The block (0.064 mm2) exceeds the plan's 0.06 mm2 by about 7 %.

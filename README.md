@@ -27,46 +27,57 @@ The whole reference is at transistor level: six leaf cells as xschem schematics,
 
 ## Results
 
-From `signoff run signoff/kumra.toml` on this machine, 2026-12-23, with the five drawn leaves simulated from their extraction and kumra_mirror from its schematic (signoff's table labels every row "on the schematic", because the top's own wiring is an estimated load). Corners: tt, slow (ss, 1.62 V, -20 C, resistors and capacitors high), fast (ff, 1.98 V, 125 C, low) and skew (fs, 1.62 V, 125 C, low).
+From the clean `.ci/run` of 2026-12-23 at 6f2868e: `signoff run signoff/kumra.toml` gave SIGNOFF PASS, with the five drawn leaves simulated from their extraction and kumra_mirror from its schematic (signoff's table labels every row "on the schematic", because the top's own wiring is an estimated load). Corners: tt, slow (ss, 1.62 V, -20 C, resistors and capacitors high), fast (ff, 1.98 V, 125 C, low) and skew (fs, 1.62 V, 125 C, low).
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| func_typical_low, func_typical_high | 95 to 105 nA | 101.6 nA | tt | met |
-| func_corners_low, func_corners_high | 70 to 130 nA | 91.3 to 121.6 nA | slow, skew | met |
-| supply_current, supply_current_stretch | at most 1000 (700) nA | 484.5 nA | tt | met |
-| trim_accuracy_low, _high, 30 samples | 97 to 103 nA | 98.5 to 101.6 nA | tt | met |
-| trim_range_low, _high, 30 samples | at least 1 LSB | 6.2 LSB | fast, slow | met |
-| drift_high, drift_low (and stretch) | within ±5 (±3) % | +1.81, -1.19 % | skew, 1.62 V | met |
-| output_compliance | at most 1 % | 0.45 % | fast, -20 C | met |
-| phase_margin, phase_margin_design (project) | at least 55 (62) deg | 65.2 deg | fast, -20 C, code 0 | met |
-| startup_time, startup_time_design (project) | at most 100 (75) us | 74.4 us | slow, 10 us ramp | met |
-| pair_headroom (project) | at least 100 mV | 107 mV | skew | met |
-| ripple_shift (project) | at most 0.5 % | 1.25 % | slow | missed, pending |
-| startup_dead_zone_drive (project), 30 samples | at least 0.5 of VDD | 0.81 | skew | met |
-| startup_trip_spread (project), 30 samples | sigma at most 4.8 mV | 4.15 mV | slow | met |
-| brownout_recovery (project) | at most 100 us | 119.3 us | slow | missed, pending |
-| brownout_shift (project) | at most 2 % | 0.35 % | fast | met |
-| startup mismatch and final-current rows (project) | see signoff/kumra.toml | 83.6 to 121.5 nA | slow, skew | met |
-| model_agreement | at most 1 % | not built | | pending |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| func_typical_low, func_typical_high | 95 to 105 nA | 101.6 nA | tt | extracted | met |
+| func_corners_low, func_corners_high | 70 to 130 nA | 91.3 to 121.6 nA | slow, skew | extracted | met |
+| supply_current, supply_current_stretch | at most 1000 (700) nA | 484.5 nA | tt | extracted | met |
+| trim_accuracy_low, _high, 30 samples | 97 to 103 nA | 98.25 to 101.42 nA | tt, slow | extracted | met |
+| trim_range_low, _high, 30 samples | at least 1 LSB | 5.0 LSB | slow | extracted | met |
+| drift_high, drift_low (and stretch) | within ±5 (±3) % | +1.81, -1.19 % | skew, 1.62 V | extracted | met |
+| output_compliance | at most 1 % | 0.45 % | fast, -20 C | extracted | met |
+| phase_margin, phase_margin_design (project) | at least 55 (62) deg | 67.1 deg | fast, -20 C, code 0 | extracted | met |
+| startup_time, startup_time_design (project) | at most 100 (75) us | 73.7 us | slow, 10 us ramp | extracted | met |
+| model_agreement | at most 1 % | 0.16 % | fast | model against extracted | met |
+| model_drift_high, model_drift_low (project) | within ±5 % | +1.75, -1.19 % | skew, fast | model | met |
+| pair_headroom (project) | at least 100 mV | 107 mV | skew | extracted | met |
+| ripple_shift (project) | at most 0.5 % | 0.22 % | skew | extracted | met |
+| startup_dead_zone_drive (project), 30 samples | at least 0.5 of VDD | 0.755 | slow | extracted | met |
+| startup_trip_spread (project), 30 samples | sigma at most 4.8 mV | 3.51 mV | slow | extracted | met |
+| brownout_recovery (project) | at most 100 us | 59.8 us | fast | extracted | met |
+| brownout_shift (project) | at most 2 % | 0.35 % | fast | extracted | met |
+| startup mismatch and final-current rows (project) | see signoff/kumra.toml | 83.4 to 121.5 nA | slow, skew | extracted | met |
 
-`signoff run signoff/kumra_bias.toml` (the drawn block, 2026-12-23): DRC clean, LVS match, bias_startup_time 74.7 us at worst (slow, 10 us ramp) on the flat extraction, and the planted missing via in R1's chain caught by LVS. Everything not yet met or built is in `signoff/pending`, which `make check` prints.
+The four planted faults were caught: the output mirror at half width (func_typical_low), R2A and R2B at half length (model_drift_low), and the trim procedure's LSB over 8 codes and code step with the wrong sign (the tcltests of `make test`). `signoff run signoff/kumra_bias.toml` (the drawn block) gave SIGNOFF PASS: DRC clean, LVS match, bias_startup_time 73.7 us at worst (slow, 10 us ramp) on the flat extraction, and the planted missing via in R1's chain caught by LVS.
+
+Outside CI: `make yield` put all 800 samples (200 at each corner) within 97 to 103 nA after trim (doc/yield.rst), and `make crossings` met every row at the eleven crossings but one: start-up reaches 86.3 us against the project's 75 us at four hot crossings (doc/crossings.rst), which stays in `signoff/pending` with its three recorded attempts. `make check` prints that list.
+
+## Model
+
+model/kumra.va is a static Verilog-A model of the four output currents against temperature, supply, trim code and output voltage. The model bench fits its parameters at each corner from block runs of the extracted leaves, checks it against the transistors at temperatures the fit did not use, and records the drift of every code over temperature and supply. The equations and the fitted parameters are in the datasheet.
 
 ## Set-up and run
 
 ```
 make            # xschem netlists, then the whole macro at tt: the four output currents and the supply current
 make layout     # Magic layouts of the five drawn leaves and of kumra_bias, under build/layout
-make check      # tcltests of the trim procedure, then signoff run on both configurations in signoff/
+make model      # the Verilog-A model, compiled by OpenVAF into build/model/kumra.osdi
+make check      # tcltests, then signoff run on both configurations in signoff/
 make crossings  # the crossings outside the signed-off corners, recorded in doc/crossings.rst
+make yield      # the production trim over 200 mismatch samples a corner, recorded in doc/yield.rst
+make curves     # the datasheet's curves and pictures, under doc/curves
 ```
 
-`make check` is the test command, and `.ci/run` calls it on a fresh machine after installing what it uses. A clean `.ci/run` took 609 s on the 8-core development machine, 2026-12-23 (SIGNOFF OPEN for kumra, SIGNOFF PASS for kumra_bias). The models configuration alone used about 66 CPU minutes in an earlier run, so a 2-core machine should need about 35 minutes, above the 30 minutes that CI aims at. That 2-core time is an estimate and has not been run.
+`make check` is the test command, and `.ci/run` calls it on a fresh machine after installing what it uses. A clean `.ci/run` took 775 s on the 8-core development machine, 2026-12-23 at 6f2868e, while `make yield` ran on four of the cores; it used about 61 CPU minutes, so a 2-core machine should need about 31 minutes, just above the 30 minutes that CI aims at. That 2-core time is an estimate and has not been run.
 
 The project needs:
 
-- `signoff`, the sign-off tool. It judges every row above against the locked limits in `signoff/kumra.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
-- ngspice 45, xschem, Magic, netgen, KLayout, tclsh 8.6 with tcllib, GNU make and patch.
+- `signoff`, the sign-off tool. It judges every row above against the locked limits in `signoff/kumra.limits.toml` and `signoff/kumra_bias.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+- ngspice 45, xschem, Magic, netgen, KLayout, OpenVAF, tclsh 8.6 with tcllib, GNU make and patch.
 - The SKY130 PDK (sky130A) under `$PDK_ROOT`, default `/opt/pdk`.
+- For `make curves` only: gnuplot (Debian's gnuplot-nox), ImageMagick's `convert`, and the Python of `$PYTHON_EXE` with the klayout module.
 
 ## Trim
 
@@ -74,4 +85,4 @@ The production trim procedure is the Tcl package `kumra::trim` in `tcl/`. It rea
 
 ## Documents
 
-The design notes are in doc/: Bias generator (core, OTA and start-up), Trim bank and leakage compensation, Output mirror, Layout, Crossings record (the crossings outside the signed-off corners, generated by `make crossings`), Design review of the plan (the review findings and the runs that cover them) and Design failures (failures met while building the circuit, with cause and fix). The trim procedure is described in Production trim procedure, in tcl/.
+The datasheet is doc/datasheet.rst: pins, operating conditions, electrical characteristics, the trim procedure, errors before and after trim, the model and the curves. The design notes are in doc/: Bias generator (core, OTA and start-up), Trim bank and leakage compensation, Output mirror, Layout, Crossings record (generated by `make crossings`), Trim yield (generated by `make yield`), Design review (the review findings and the runs that cover them) and Design failures (failures met while building the circuit, with cause and fix). The trim procedure is described in Production trim procedure, in tcl/.
