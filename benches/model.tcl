@@ -8,27 +8,6 @@ set checkTemps {-10 15 40 75 100 115}
 set nodes {v(xdut.xbias.va) v(xdut.xbias.vb) v(xdut.xbias.ve)}
 set meters {vout0#branch vout1#branch vout2#branch vout3#branch}
 
-proc model_deck {path card} {
-    set load "sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-    set lines [list "kumra model testbench"]
-    lappend lines ".include [file normalize [kumra::bench::environment SIGNOFF_HEADER]]"
-    lappend lines $card "" ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=1"
-    lappend lines "vsupply supply 0 {vdd}" "vidd supply vdd 0"
-    lappend lines "n1 vdd 0 trim0 trim1 trim2 trim3 trim4 out0 out1 out2 out3 fitted"
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend lines "vbit$bit level$bit 0 {bit$bit*vdd}" "rbit$bit level$bit trim$bit 1k"
-    }
-    for {set output 0} {$output < 4} {incr output} {
-        lappend lines "xload$output load$output load$output vdd vdd $load"
-        lappend lines "vout$output load$output out$output 0"
-    }
-    lappend lines ".end"
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
-}
-
 proc timed_sweep {session temps names} {
     set start [clock microseconds]
     set rows {}
@@ -89,7 +68,8 @@ kumra::bench::main {
     close $channel
 
     # the model on the same sweep
-    set deck [model_deck [file join $folder kumra_model.sp] $card]
+    set deck [kumra::bench::deck [file join $folder kumra_model.sp] \
+        [list $card "n1 vdd 0 trim0 trim1 trim2 trim3 trim4 out0 out1 out2 out3 fitted"]]
     set model [kumra::ngspice::start $deck [file join $folder model.log] [list "osdi $osdi"]]
     kumra::ngspice::setup $model [dict merge [dict create vdd $vdd] [kumra::bench::bits 16]]
     lassign [timed_sweep $model $checkTemps $meters] predicted modelTime

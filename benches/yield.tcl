@@ -11,9 +11,9 @@ kumra::bench::main {
     set currents [kumra::bench::currents $code]
 
     # untrimmed state at code 16, with the OTA's input difference and the R1 drop
-    set untrimmed [kumra::bench::currents 16]
-    lassign [kumra::ngspice::operate $kumra::bench::session 27 \
-        {v(xdut.xbias.va) v(xdut.xbias.vb) v(xdut.xbias.ve)}] va vb ve
+    set values [kumra::bench::currents 16 {v(xdut.xbias.va) v(xdut.xbias.vb) v(xdut.xbias.ve)}]
+    set untrimmed [lrange $values 0 3]
+    lassign [lrange $values 4 end] va vb ve
     kumra::bench::finish
 
     set record [dict create corner [kumra::bench::environment SIGNOFF_CORNER] \

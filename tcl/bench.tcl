@@ -18,23 +18,25 @@ proc kumra::bench::environment {name} {
     return $::env($name)
 }
 
-# testbench deck
+# testbench deck, around the transistors or around other lines that define
+# and place the device under test on the same nodes
 
-proc kumra::bench::deck {path} {
+proc kumra::bench::deck {path {device {}}} {
     variable root
     set header [file normalize [environment SIGNOFF_HEADER]]
-    set netlist [file normalize [environment SIGNOFF_NETLIST]]
     set load "sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+    if {[llength $device] == 0} {
+        set device [list ".include [file normalize [environment SIGNOFF_NETLIST]]" \
+            ".include [file join $root spice kumra_bias.spice]" \
+            ".include [file join $root spice kumra.spice]" \
+            "xdut vdd 0 trim0 trim1 trim2 trim3 trim4 out0 out1 out2 out3 kumra"]
+    }
 
-    set lines [list "kumra trim and drift testbench"]
-    lappend lines ".include $header" ".include $netlist"
-    lappend lines ".include [file join $root spice kumra_bias.spice]"
-    lappend lines ".include [file join $root spice kumra.spice]"
+    set lines [list "kumra testbench" ".include $header" {*}$device]
     lappend lines "" ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=1 shift=0"
 
     lappend lines "" "* supply through a meter"
     lappend lines "vsupply supply 0 {vdd}" "vidd supply vdd 0"
-    lappend lines "xdut vdd 0 trim0 trim1 trim2 trim3 trim4 out0 out1 out2 out3 kumra"
 
     lappend lines "" "* trim pins driven through 1 kOhm"
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -97,7 +99,9 @@ proc kumra::bench::supply {vdd celsius {code ""}} {
 
 # The trim pins are set by altering their sources, because a reset reloads
 # the whole netlist and costs more than the operating point itself.
-proc kumra::bench::currents {code} {
+# Probes are more vectors read from the same operating point, returned after
+# the four currents.
+proc kumra::bench::currents {code {probes {}}} {
     variable session
     variable meters
     variable temp
@@ -109,8 +113,8 @@ proc kumra::bench::currents {code} {
     }
     kumra::ngspice::talk $session $commands
     set names [lmap meter $meters {string cat $meter #branch}]
-    set values [kumra::ngspice::operate $session $temp $names]
-    dict set outputs $code $values
+    set values [kumra::ngspice::operate $session $temp [concat $names $probes]]
+    dict set outputs $code [lrange $values 0 3]
     return $values
 }
 

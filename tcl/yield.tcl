@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package require kumra::trim
+package require kumra::model
 package provide kumra::yield 1.0
 
 namespace eval kumra::yield {
@@ -43,10 +44,9 @@ proc kumra::yield::read_record {text} {
 
 # Output error from the OTA's input difference, in percent. The OTA holds
 # VB = VA - offset, so the PTAT voltage across R1 is short by the offset and
-# the PTAT share of the current (from R2/R1 = 16.75) moves with it.
+# the PTAT share of the current moves with it.
 proc kumra::yield::offset_error {offset drop va} {
-    set r [expr {16.75 * $drop / $va}]
-    set share [expr {$r / (1.0 + $r)}]
+    set share [kumra::model::split $va $drop]
     return [expr {-100.0 * $offset / $drop * $share}]
 }
 

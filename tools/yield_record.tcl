@@ -11,7 +11,6 @@ if {$folder eq "" || $output eq "" || $run eq "" || ![string is integer -strict 
 set corners {tt slow fast skew}
 set records {}
 set lost {}
-set count 0
 foreach corner $corners {
     set samples [glob -nocomplain -directory [file join $folder yield] -type d ${corner}_sample_*]
     if {[llength $samples] == 0} {
@@ -19,7 +18,6 @@ foreach corner $corners {
         exit 1
     }
     foreach sample [lsort -dictionary $samples] {
-        incr count
         regexp {_sample_(\d+)$} $sample -> number
         set path [file join $sample trim.result]
         if {![file exists $path]} {
