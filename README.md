@@ -70,7 +70,7 @@ make yield      # the production trim over 200 mismatch samples a corner, record
 make curves     # the datasheet's curves and pictures, under doc/curves
 ```
 
-`make check` is the test command, and `.ci/run` calls it on a fresh machine after installing what it uses. A clean `.ci/run` took 775 s on the 8-core development machine, 2026-12-23 at 6f2868e, while `make yield` ran on four of the cores; it used about 61 CPU minutes, so a 2-core machine should need about 31 minutes, just above the 30 minutes that CI aims at. That 2-core time is an estimate and has not been run.
+`make check` is the test command, and `.ci/run` calls it on a fresh machine after installing what it uses. A clean `.ci/run` took 620 s on the 8-core development machine with nothing else running, 2026-12-23 at 0160161 (SIGNOFF PASS for both configurations). It used about 69 CPU minutes, so a 2-core machine should need about 35 minutes, above the 30 minutes that CI aims at. That 2-core time is an estimate and has not been run.
 
 The project needs:
 
