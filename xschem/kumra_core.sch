@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {unit of every VG copy, W/L 1/4, one bin at every corner} 100 -320 0 0 0.2 0.2 {}
-T {54 units, 100 nA a branch} 100 -300 0 0 0.2 0.2 {}
-T {32 units, 60 nA of level shift} 880 -300 0 0 0.2 0.2 {}
-T {lvt, W/L 94 at 60 nA, near the OTA load's density,
+T {48 units, 100 nA a branch} 100 -300 0 0 0.2 0.2 {}
+T {32 units, 67 nA of level shift} 880 -300 0 0 0.2 0.2 {}
+T {lvt, W/L 94 at 67 nA, near the OTA load's density,
 so VX sits at one load VGS} 1020 60 0 0 0.2 0.2 {}
 T {1:8, Q2 as separate devices to match
 the common-centroid array} 140 300 0 0 0.2 0.2 {}
@@ -80,8 +80,8 @@ C {iopin.sym} 1160 -100 0 0 {name=p4 lab=VG}
 C {iopin.sym} -330 -40 0 1 {name=p5 lab=VA}
 C {iopin.sym} 460 -40 0 0 {name=p6 lab=VB}
 C {iopin.sym} 760 120 0 0 {name=p7 lab=VE}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -160 0 1 {name=MP1[53:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -160 0 0 {name=MP2[53:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -160 0 1 {name=MP1[47:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -160 0 0 {name=MP2[47:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 940 -160 0 0 {name=MPD[31:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 40 0 1 {name=MNLS L=1.15 W=108 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 160 180 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}

@@ -18,7 +18,7 @@ C {iopin.sym} 1120 410 0 0 {name=p11 lab=SEG1}
 C {iopin.sym} 1120 750 0 0 {name=p12 lab=SEG2}
 C {iopin.sym} 1120 1090 0 0 {name=p13 lab=SEG3}
 C {iopin.sym} 1120 1430 0 0 {name=p14 lab=SEG4}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -260 0 0 {name=MB[37:0] L=4 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -260 0 0 {name=MB[32:0] L=4 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 N -260 -320 620 -320 {}
 N 620 -320 700 -320 {}
 N 620 -290 620 -320 {}
@@ -28,8 +28,20 @@ N -260 -260 580 -260 {}
 N 620 -230 620 -160 {}
 N 620 -160 1320 -160 {}
 N 1320 -160 1400 -160 {}
-T {base segment, always on. 38 units
-put code 16 at 54 units} 730 -290 0 0 0.2 0.2 {}
+T {base segment, always on. 33 units put
+code 16 at 49 units, one over a core branch} 730 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -260 0 0 {name=MD[3:0] L=4 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+T {array dummies, drain on vdd, keep
+the unit array full} 1130 -300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 960 -260 0 0 {name=l25 lab=VG}
+C {lab_pin.sym} 1100 -320 0 1 {name=l26 lab=VDD}
+N 960 -260 980 -260 {}
+N 1020 -290 1020 -320 {}
+N 1020 -320 1100 -320 {}
+N 1020 -260 1100 -260 {}
+N 1020 -230 1020 -200 {}
+N 1020 -200 1100 -200 {}
+N 1100 -200 1100 -320 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MU0 L=4 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 T {segment 0, 1 unit} 730 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 140 0 0 {name=MS0 L=0.5 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
