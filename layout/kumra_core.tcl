@@ -22,35 +22,10 @@ set seg_dummies 2
 
 set cap_region 100
 
-# helpers
+source [file join [file dirname [info script]] common.tcl]
 
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc place {cell x y} {
-    getcell $cell child 0 0 parent [um $x] [um $y]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-}
-
-# half width and height of a generated cell, from its ring centre lines
-proc half_size {cell} {
-    set bbox [cellname list property $cell FIXED_BBOX]
-    return [list [expr {[lindex $bbox 2] / 200.0}] [expr {[lindex $bbox 3] / 200.0}]]
-}
-
-# via1 with met1 and met2 landings, centred on x y
-proc via1 {x y {wide 0.26} {high 0.26}} {
+# via1 with metal1 and metal2 landings reaching 0.06 past the cut in y
+proc via1_pad {x y {wide 0.26} {high 0.26}} {
     set dx [expr {$wide / 2.0}]
     set dy [expr {$high / 2.0}]
     rect metal1 [expr {$x - $dx}] [expr {$y - $dy - 0.06}] [expr {$x + $dx}] [expr {$y + $dy + 0.06}]
@@ -167,7 +142,7 @@ foreach net {VA VB VE} {
 
 # resistor bank
 
-place $res_cell $bank_x $bank_y
+place $res_cell "" $bank_x $bank_y
 
 proc seg_x {p} {
     global bank_x ring_x seg_pitch
@@ -207,7 +182,7 @@ proc join_far {p q side layer} {
         set hi [expr {$edge + $side * 1.4}]
         set via_y [expr {$edge - $side * 0.3}]
         foreach x [list $xp $xq] {
-            via1 $x $via_y
+            via1_pad $x $via_y
             rect metal2 [expr {$x - 0.16}] [expr {min($via_y - $side * 0.2, $hi)}] \
                 [expr {$x + 0.16}] [expr {max($via_y - $side * 0.2, $hi)}]
         }
@@ -265,7 +240,7 @@ foreach name {A B R} {
         }
         set x [seg_x $p]
         rect metal1 [expr {$x - 0.125}] [expr {$trunk($net) - 0.19}] [expr {$x + 0.125}] [expr {[pad_edge -1] + 0.1}]
-        via1 $x $trunk($net)
+        via1_pad $x $trunk($net)
     }
 }
 
@@ -311,7 +286,7 @@ for {set row 0} {$row < $unit_rows} {incr row} {
     set yc [expr {$array_y + ($row + 0.5) * $tile_y}]
     for {set col 0} {$col < $tile_cols} {incr col} {
         set xc [expr {$array_x + ($col + 0.5) * $tile_x}]
-        place $unit_cell $xc $yc
+        place $unit_cell "" $xc $yc
         if {$col == 0 || $col == $tile_cols - 1} {
             set type X
         } else {
@@ -324,11 +299,11 @@ for {set row 0} {$row < $unit_rows} {incr row} {
         switch $type {
             A {
                 rect metal1 [expr {$xc + 2.0}] [expr {$yc + 0.06}] [expr {$xc + 2.29}] [expr {$yc + 0.44}]
-                via1 [expr {$xc + 2.145}] [expr {$yc + 0.25}]
+                via1_pad [expr {$xc + 2.145}] [expr {$yc + 0.25}]
             }
             B {
                 rect metal1 [expr {$xc + 2.0}] [expr {$yc - 0.44}] [expr {$xc + 2.29}] [expr {$yc - 0.06}]
-                via1 [expr {$xc + 2.145}] [expr {$yc - 0.25}]
+                via1_pad [expr {$xc + 2.145}] [expr {$yc - 0.25}]
             }
             D {
                 rect metal1 [expr {$xc + 1.70}] [expr {$yc + 0.30}] [expr {$xc + 2.26}] [expr {$yc + 0.935}]
@@ -348,9 +323,9 @@ for {set row 0} {$row < $unit_rows} {incr row} {
     rect metal2 $collector(VA) [expr {$yc + 0.10}] [expr {$array_right - 0.3}] [expr {$yc + 0.40}]
     rect metal2 $collector(VB) [expr {$yc - 0.40}] [expr {$array_right - 0.3}] [expr {$yc - 0.10}]
     rect metal2 [expr {$array_x + 0.3}] [expr {$yc + 0.67}] [expr {$vg_x + 0.4}] [expr {$yc + 0.97}]
-    via1 [expr {$collector(VA) + 0.2}] [expr {$yc + 0.25}]
-    via1 [expr {$collector(VB) + 0.2}] [expr {$yc - 0.25}]
-    via1 [expr {$vg_x + 0.2}] [expr {$yc + 0.82}]
+    via1_pad [expr {$collector(VA) + 0.2}] [expr {$yc + 0.25}]
+    via1_pad [expr {$collector(VB) + 0.2}] [expr {$yc - 0.25}]
+    via1_pad [expr {$vg_x + 0.2}] [expr {$yc + 0.82}]
 }
 
 # well ring to VDD along the top row
@@ -361,8 +336,8 @@ rect metal1 [expr {$array_x + 0.24}] [expr {$array_top - 0.145}] [expr {$array_r
 set top_track [expr {$array_y + ($unit_rows - 0.5) * $tile_y}]
 rect metal1 $collector(VA) [expr {$trunk(VA) - 0.19}] [expr {$collector(VA) + 0.4}] [expr {$top_track + 0.44}]
 rect metal1 $collector(VB) [expr {$trunk(VB) - 0.19}] [expr {$collector(VB) + 0.4}] [expr {$top_track + 0.06}]
-via1 [expr {$collector(VA) + 0.2}] $trunk(VA)
-via1 [expr {$collector(VB) + 0.2}] $trunk(VB)
+via1_pad [expr {$collector(VA) + 0.2}] $trunk(VA)
+via1_pad [expr {$collector(VB) + 0.2}] $trunk(VB)
 
 # bipolar array, Q1 in the centre
 
@@ -370,7 +345,7 @@ for {set i 0} {$i < 3} {incr i} {
     for {set j 0} {$j < 3} {incr j} {
         set x0 [expr {$pnp_x + $i * $pnp_pitch}]
         set y0 [expr {$pnp_y + $j * $pnp_pitch}]
-        box values [um $x0] [um $y0] [um [expr {$x0 + 1}]] [um [expr {$y0 + 1}]]
+        box values [internal $x0] [internal $y0] [internal [expr {$x0 + 1}]] [internal [expr {$y0 + 1}]]
         sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40_draw \
             {nx 1 ny 1 deltax 0 deltay 0 nocell 1 xstep 6.44 ystep 6.44 class bjt}
 
@@ -389,7 +364,7 @@ foreach offset [list 0 [expr {2 * $pnp_pitch}]] {
         [expr {$pnp_x + $offset + 3.9}] [expr {$pnp_y + $e_hi}]
 }
 rect metal1 [expr {$pnp_x + 2.9}] [expr {$trunk(VE) - 0.19}] [expr {$pnp_x + 3.8}] [expr {$pnp_y + 3.0}]
-via1 [expr {$pnp_x + 3.35}] $trunk(VE)
+via1_pad [expr {$pnp_x + 3.35}] $trunk(VE)
 
 # Q1 emitter straight down to the VA trunk
 set q1_x [expr {$pnp_x + $pnp_pitch + 3.35}]
@@ -404,7 +379,7 @@ rect metal1 [expr {$pnp_x + 15.5}] 0 [expr {$pnp_x + 18.0}] [expr {$pnp_y + 0.52
 
 # level shift
 
-place $mnls_cell $mnls_x $mnls_y
+place $mnls_cell "" $mnls_x $mnls_y
 set strip_lo [expr {$mnls_y - $mnls_half_w - 0.155}]
 set drain_y [expr {$mnls_y - 0.155}]
 set gate_lo [expr {$mnls_y + $mnls_half_w + 0.005}]
@@ -414,7 +389,7 @@ for {set k 0} {$k <= $mnls_nf} {incr k} {
     if {$k % 2 == 0} {
         rect locali [expr {$x - 0.085}] [expr {$mnls_y - $mnls_fy}] [expr {$x + 0.085}] [expr {$strip_lo + 0.05}]
     } else {
-        via1 $x $drain_y
+        via1_pad $x $drain_y
     }
 }
 set strip_first [expr {$mnls_x - $mnls_nf / 2.0 * $mnls_pitch}]
@@ -425,7 +400,7 @@ rect metal2 [expr {$strip_first + $mnls_pitch - 0.2}] [expr {$drain_y - 0.16}] [
 # VX from the last gate to the right edge
 set gate_x [expr {$strip_last - $mnls_pitch / 2.0}]
 rect metal1 [expr {$gate_x - 0.2}] $gate_lo [expr {$gate_x + 0.2}] [expr {$gate_hi + 0.4}]
-via1 $gate_x [expr {$gate_hi + 0.22}]
+via1_pad $gate_x [expr {$gate_hi + 0.22}]
 set vx_y [expr {$gate_hi + 0.22}]
 rect metal2 [expr {$gate_x - 0.2}] [expr {$vx_y - 0.19}] $cell_right [expr {$vx_y + 0.19}]
 
@@ -435,8 +410,8 @@ rect locali [expr {$mnls_x - 0.5}] [expr {$pnp_y + 19.3}] [expr {$mnls_x + 0.5}]
 # VG collector down to the level shift drain
 set vg_port_y [expr {$region_hi - 1.0}]
 rect metal1 $vg_x [expr {$drain_y - 0.2}] [expr {$vg_x + 0.4}] [expr {$top_track + 1.04}]
-via1 [expr {$vg_x + 0.2}] $drain_y
-via1 [expr {$vg_x + 0.2}] $vg_port_y
+via1_pad [expr {$vg_x + 0.2}] $drain_y
+via1_pad [expr {$vg_x + 0.2}] $vg_port_y
 rect metal2 $vg_x [expr {$vg_port_y - 0.19}] $cell_right [expr {$vg_port_y + 0.19}]
 
 # ripple capacitors
@@ -445,7 +420,7 @@ rect metal2 $vg_x [expr {$vg_port_y - 0.19}] $cell_right [expr {$vg_port_y + 0.1
 # 2 um to its left, whose metal3 runs straight down to the node's trunk and
 # keeps 1.5 um from any bottom plate (capm.11); the bottom plate leaves on
 # metal3 at the right for its strap.
-proc via_stack {x y} {
+proc via34 {x y} {
     rect metal4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
     rect metal3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
     rect via3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
@@ -463,10 +438,10 @@ proc ripple_cap {size x y node_y plate_y} {
     set bbox [cellname list property $cell FIXED_BBOX]
     set hx [expr {-[lindex $bbox 0] / 200.0}]
     set plate [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 400.0}]
-    place $cell $x $y
+    place $cell "" $x $y
     set sx [expr {$x - $hx - 2.0}]
     rect metal4 $sx [expr {$y - 0.3}] [expr {$x + $plate}] [expr {$y + 0.3}]
-    via_stack $sx $y
+    via34 $sx $y
     rect metal3 [expr {$sx - 0.3}] [expr {$node_y - 0.3}] [expr {$sx + 0.3}] $y
     via2_on $sx $node_y
     set bx [expr {$x + $hx - 0.1}]

@@ -1,62 +1,9 @@
-drc off
-crashbackups stop
-units internal
-snap internal
-
-# helpers, coordinates in um (Magic's internal unit is 5 nm here)
-
-proc internal {value} { return [expr {int(round($value * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
-    paint $layer
-}
-
-proc place {cell name x y} {
-    box values [internal $x] [internal $y] [internal $x] [internal $y]
-    select cell [getcell $cell child 0 0 parent [internal $x] [internal $y]]
-    identify $name
-}
-
-proc device {name args} {
-    return [magic::gencell_makecell sky130::$name {*}$args]
-}
-
-# half width and height of a generated cell (ring centre lines for devices)
-proc half_size {cell} {
-    set bbox [cellname list property $cell FIXED_BBOX]
-    return [list [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 400.0}] \
-        [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 400.0}]]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
-    label $name c $layer
-    port make
-}
-
-# via1 with metal1 and metal2 landings 0.32 long across (h) or along (v) y
-proc via1 {x y {direction h}} {
-    set dx [expr {$direction eq "h" ? 0.16 : 0.13}]
-    set dy [expr {$direction eq "h" ? 0.13 : 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect m2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # contacts along the local interconnect of a horizontal ring side
 proc ring_strap {x1 x2 y} {
     rect mcon [expr {$x1 + 0.06}] [expr {$y - 0.085}] [expr {$x2 - 0.06}] [expr {$y + 0.085}]
     rect m1 $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
-}
-
-# metal2 up to metal4
-proc via_stack {x y} {
-    foreach layer {m2 m3 m4} {
-        rect $layer [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-    }
-    rect via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
 file delete -force kumra_ota.mag

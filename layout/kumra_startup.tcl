@@ -27,52 +27,7 @@ set rsu_count 27
 set rsg_count 6
 set seg_dummies 2
 
-drc off
-crashbackups stop
-units internal
-snap internal
-
-# helpers, coordinates in um (Magic's internal unit is 5 nm here)
-
-proc internal {value} { return [expr {int(round($value * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
-        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc place {cell name x y} {
-    box values [internal $x] [internal $y] [internal $x] [internal $y]
-    select cell [getcell $cell child 0 0 parent [internal $x] [internal $y]]
-    identify $name
-}
-
-proc device {name args} {
-    return [magic::gencell_makecell sky130::$name {*}$args]
-}
-
-# half width and height of a generated cell, from its ring centre lines
-proc half_size {cell} {
-    set bbox [cellname list property $cell FIXED_BBOX]
-    return [list [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 400.0}] \
-        [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 400.0}]]
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
-    label $name c $layer
-    port make $index
-}
-
-# via1 with metal1 and metal2 landings 0.32 long across (h) or along (v) y
-proc via1 {x y {direction h}} {
-    set dx [expr {$direction eq "h" ? 0.16 : 0.13}]
-    set dy [expr {$direction eq "h" ? 0.13 : 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect m2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # local interconnect up to metal2 on a spot of li
 proc li_via {x y} {
@@ -80,25 +35,14 @@ proc li_via {x y} {
     via1 $x $y
 }
 
-# metal2 up to metal4
-proc via_stack {x y} {
-    foreach layer {m2 m3 m4} {
-        rect $layer [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-    }
-    rect via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-}
-
 # horizontal and vertical metal2 runs 0.28 wide
 proc hrun {x1 x2 y} { rect m2 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}] }
 proc vrun {x y1 y2} { rect m2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2 }
 
-# tap diffusion 0.29 wide with a contact strip, local interconnect and metal1 along it
-proc tap_bar {diffusion contact x1 y1 x2 y2} {
-    rect $diffusion $x1 $y1 $x2 $y2
+# tap bar with its own contact strip and metal1 along it
+proc tap_strap {diffusion contact x1 y1 x2 y2} {
+    tap_bar $diffusion $contact $x1 $y1 $x2 $y2
     set y [expr {($y1 + $y2) / 2.0}]
-    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
     rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
     rect m1 [expr {$x1 + 0.14}] [expr {$y - 0.145}] [expr {$x2 - 0.14}] [expr {$y + 0.145}]
 }
@@ -458,7 +402,7 @@ place $msu_cell MSU $su_x $su_y
 place $msu_cell MSR $sr_x $su_y
 set tap_left [expr {$sr_x - $su_sd}]
 rect nwell [expr {$tap_left - 0.325}] [expr {$su_tap - 0.18}] [expr {$su_x + $su_sd + 0.5}] [expr {$su_y + 0.53}]
-tap_bar nsd nsc $tap_left $su_tap [expr {$su_x + $su_sd + 0.3}] [expr {$su_tap + 0.29}]
+tap_strap nsd nsc $tap_left $su_tap [expr {$su_x + $su_sd + 0.3}] [expr {$su_tap + 0.29}]
 set su_tap_mid [expr {$su_tap + 0.145}]
 foreach x [list $sr_x $su_x] {
     rect li [expr {$x + $su_sd - 0.085}] $su_tap_mid [expr {$x + $su_sd + 0.085}] [expr {$su_y - 0.2}]
