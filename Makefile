@@ -45,7 +45,7 @@ build/model/kumra.osdi: model/kumra.va
 	@mkdir -p build/model
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
-typical: netlists
+typical: netlists layout
 	signoff sim signoff/kumra.toml func --corner tt
 
 test:

@@ -35,6 +35,15 @@ kumra::bench::main {
         dict set sweep $temp $values
     }
 
+    # ends of the range over the same temperatures, for the code's own leakage
+    set ends [dict create]
+    foreach code {0 31} {
+        kumra::bench::supply $kumra::model::vnom $kumra::model::tnom $code
+        foreach temp $fitTemps {
+            dict set ends $code $temp [kumra::model::mean [kumra::ngspice::operate $session $temp $meters]]
+        }
+    }
+    kumra::bench::supply $kumra::model::vnom $kumra::model::tnom 16
     set codes {}
     foreach code {8 16 24} {
         lappend codes [kumra::model::mean [kumra::bench::currents $code]]
@@ -56,11 +65,18 @@ kumra::bench::main {
     kumra::ngspice::setup $session [dict create shift 0]
 
     # check against temperatures the fit did not use, at the run's supply
-    kumra::bench::supply $vdd $kumra::model::tnom 16
-    lassign [timed_sweep $session $checkTemps $meters] transistors transistorTime
+    set checkCodes {0 16 31}
+    set transistors [dict create]
+    set transistorTime 0.0
+    foreach code $checkCodes {
+        kumra::bench::supply $vdd $kumra::model::tnom $code
+        lassign [timed_sweep $session $checkTemps $meters] rows seconds
+        dict set transistors $code $rows
+        set transistorTime [expr {$transistorTime + $seconds}]
+    }
     kumra::bench::finish
 
-    set parameters [kumra::model::fit [dict create sweep $sweep codes $codes supply $supply output $output]]
+    set parameters [kumra::model::fit [dict create sweep $sweep codes $codes supply $supply output $output ends $ends]]
     set card [kumra::model::card fitted $parameters]
     set channel [open [file join $folder kumra_model.spice] w]
     puts $channel "* kumra model card fitted at corner [kumra::bench::environment SIGNOFF_CORNER] by benches/model.tcl"
@@ -71,9 +87,14 @@ kumra::bench::main {
     set deck [kumra::bench::deck [file join $folder kumra_model.sp] \
         [list $card "n1 vdd 0 trim0 trim1 trim2 trim3 trim4 out0 out1 out2 out3 fitted"]]
     set model [kumra::ngspice::start $deck [file join $folder model.log] [list "osdi $osdi"]]
-    kumra::ngspice::setup $model [dict merge [dict create vdd $vdd] [kumra::bench::bits 16]]
-    lassign [timed_sweep $model $checkTemps $meters] predicted modelTime
-    set error [kumra::model::worst $predicted $transistors]
+    set modelTime 0.0
+    set errors {}
+    foreach code $checkCodes {
+        kumra::ngspice::setup $model [dict merge [dict create vdd $vdd] [kumra::bench::bits $code]]
+        lassign [timed_sweep $model $checkTemps $meters] predicted seconds
+        set modelTime [expr {$modelTime + $seconds}]
+        lappend errors [kumra::model::worst $predicted [dict get $transistors $code]]
+    }
 
     # drift of every code over temperature at both supply ends, against its own 27 C, 1.8 V value
     set temps {}
@@ -95,7 +116,10 @@ kumra::bench::main {
     }
     kumra::ngspice::stop $model
 
-    kumra::bench::figure err_max_pct $error
+    kumra::bench::figure err_max_pct [tcl::mathfunc::max {*}$errors]
+    foreach code $checkCodes error $errors {
+        kumra::bench::figure err_code${code}_pct $error
+    }
     kumra::bench::figure drift_max_pct $rise
     kumra::bench::figure drift_min_pct $fall
     kumra::bench::figure speedup [expr {$transistorTime / max($modelTime, 1e-6)}]
@@ -103,7 +127,9 @@ kumra::bench::main {
     kumra::bench::figure model_s $modelTime
     kumra::bench::figure param_iptat_na [expr {1e9 * [dict get $parameters iptat]}]
     kumra::bench::figure param_ictat_na [expr {1e9 * [dict get $parameters ictat]}]
-    foreach key {kptat kvbe tcr1 tcr2 base ksup kout vout_ref} {
+    kumra::bench::figure param_leak_on_pa [expr {1e12 * [dict get $parameters leak_on]}]
+    kumra::bench::figure param_leak_off_pa [expr {1e12 * [dict get $parameters leak_off]}]
+    foreach key {kptat kvbe tcr1 tcr2 base ksw ksup kout vout_ref} {
         kumra::bench::figure param_$key [dict get $parameters $key]
     }
 }

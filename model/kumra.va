@@ -19,8 +19,16 @@ module kumra(vdd, vss, trim0, trim1, trim2, trim3, trim4, out0, out1, out2, out3
     parameter real tcr1 = 5.1e-4;
     parameter real tcr2 = 0.0;
 
-    // trim bank: the output scales as (base + code) units
+    // trim bank: the output scales as (base + code) units, each switched unit
+    // carrying (1 + ksw dt) of a base unit
     parameter real base = 38.0 from (-16:inf);
+    parameter real ksw = 0.0;
+
+    // junction leakage from code 16, per switched unit and per off switch, at tleak
+    parameter real leak_on = 0.0;
+    parameter real leak_off = 0.0;
+    parameter real tleak = 125.0;
+    parameter real gap = 1.12 from (0:inf);
 
     // relative change per volt of supply and of output voltage
     parameter real ksup = 0.0;
@@ -40,7 +48,8 @@ module kumra(vdd, vss, trim0, trim1, trim2, trim3, trim4, out0, out1, out2, out3
     parameter real vnom = 1.8;
 
     real dt, rho, ptat, ctat, core, vsupply, supply;
-    real bit0, bit1, bit2, bit3, bit4, code, scale;
+    real bit0, bit1, bit2, bit3, bit4, code, off, switched, scale;
+    real tk, tref, leak;
 
     analog begin
         vsupply = V(vdd, vss);
@@ -56,9 +65,18 @@ module kumra(vdd, vss, trim0, trim1, trim2, trim3, trim4, out0, out1, out2, out3
         bit3 = 0.5 * (1.0 + tanh((V(trim3, vss) - 0.5 * vsupply) / vlogic));
         bit4 = 0.5 * (1.0 + tanh((V(trim4, vss) - 0.5 * vsupply) / vlogic));
         code = bit0 + 2.0 * bit1 + 4.0 * bit2 + 8.0 * bit3 + 16.0 * bit4;
-        scale = (base + code) / (base + 16.0);
+        off = 5.0 - (bit0 + bit1 + bit2 + bit3 + bit4);
+        switched = 1.0 + ksw * dt;
+        scale = (base + code * switched) / (base + 16.0 * switched);
+
+        // saturation current of a junction: T^3 and the band gap's activation
+        tk = $temperature;
+        tref = tleak + `P_CELSIUS0;
+        leak = pow(tk / tref, 3.0) * exp(gap / (`P_K / `P_Q) * (1.0 / tref - 1.0 / tk))
+            * (leak_on * (code - 16.0) + leak_off * (off - 4.0));
+
         supply = 1.0 + ksup * (vsupply - vnom);
-        core = (ptat + ctat) * scale * supply;
+        core = ((ptat + ctat) * scale + leak) * supply;
 
         I(out0, vss) <+ gain0 * core * (1.0 + kout * (V(out0, vss) - vout_ref));
         I(out1, vss) <+ gain1 * core * (1.0 + kout * (V(out1, vss) - vout_ref));

@@ -9,6 +9,10 @@ namespace eval kumra::model {
 
     # R2 over R1 in unit segments (134 against 8)
     variable ratio [expr {134.0 / 8.0}]
+
+    # junction leakage shape: reference temperature and band gap in eV
+    variable tleak 125.0
+    variable gap 1.12
 }
 
 proc kumra::model::number {label value} {
@@ -58,29 +62,135 @@ proc kumra::model::slope {xs ys y0} {
     return [expr {$sxy / $sxx}]
 }
 
+# coefficients of y = sum of c_j f_j(x), least squares; rows holds each
+# point's f_j values
+
+proc kumra::model::solve {rows ys} {
+    if {[llength $rows] != [llength $ys] || [llength $rows] == 0} {
+        error "least squares needs one value for each point ([llength $rows] rows and [llength $ys] values)"
+    }
+    set size [llength [lindex $rows 0]]
+    set normal [lrepeat $size [lrepeat [expr {$size + 1}] 0.0]]
+    foreach row $rows y $ys {
+        if {[llength $row] != $size} {
+            error "least squares rows differ in length"
+        }
+        set y [number "value" $y]
+        for {set i 0} {$i < $size} {incr i} {
+            set fi [number "term" [lindex $row $i]]
+            for {set j 0} {$j < $size} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + $fi * [lindex $row $j]}]
+            }
+            lset normal $i $size [expr {[lindex $normal $i $size] + $fi * $y}]
+        }
+    }
+
+    # elimination with the largest pivot, which must stand clear of the
+    # matrix's own scale or the points do not fix every coefficient
+    set scale 0.0
+    for {set i 0} {$i < $size} {incr i} {
+        set scale [expr {max($scale, abs([lindex $normal $i $i]))}]
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set i $column} {$i < $size} {incr i} {
+            if {abs([lindex $normal $i $column]) > abs([lindex $normal $pivot $column])} {
+                set pivot $i
+            }
+        }
+        if {!(abs([lindex $normal $pivot $column]) > 1e-12 * $scale)} {
+            error "least squares points do not fix every coefficient"
+        }
+        set swap [lindex $normal $pivot]
+        lset normal $pivot [lindex $normal $column]
+        lset normal $column $swap
+        for {set i 0} {$i < $size} {incr i} {
+            if {$i == $column} {
+                continue
+            }
+            set factor [expr {[lindex $normal $i $column] / [lindex $normal $column $column]}]
+            for {set j $column} {$j <= $size} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] - $factor * [lindex $normal $column $j]}]
+            }
+        }
+    }
+    set result {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend result [expr {[lindex $normal $i $size] / [lindex $normal $i $i]}]
+    }
+    return $result
+}
+
 # a and b of y = a x + b x^2, least squares
 
 proc kumra::model::quadratic {xs ys} {
     if {[llength $xs] != [llength $ys]} {
         error "quadratic needs as many values as points ([llength $xs] and [llength $ys])"
     }
-    lassign {0.0 0.0 0.0 0.0 0.0} s2 s3 s4 sy1 sy2
-    foreach x $xs y $ys {
+    set rows {}
+    foreach x $xs {
         set x [number "point" $x]
-        set y [number "value at $x" $y]
-        set s2 [expr {$s2 + $x ** 2}]
-        set s3 [expr {$s3 + $x ** 3}]
-        set s4 [expr {$s4 + $x ** 4}]
-        set sy1 [expr {$sy1 + $x * $y}]
-        set sy2 [expr {$sy2 + $x * $x * $y}]
+        lappend rows [list $x [expr {$x * $x}]]
     }
-    set det [expr {$s2 * $s4 - $s3 * $s3}]
-    if {abs($det) <= 1e-12 * $s2 * $s4 || $s2 == 0.0} {
-        error "quadratic needs at least two distinct points away from zero"
+    if {[catch {solve $rows $ys} result]} {
+        if {[string match "least squares points*" $result]} {
+            error "quadratic needs at least two distinct points away from zero"
+        }
+        error $result
     }
-    set a [expr {($sy1 * $s4 - $sy2 * $s3) / $det}]
-    set b [expr {($s2 * $sy2 - $s3 * $sy1) / $det}]
-    return [list $a $b]
+    return $result
+}
+
+# junction leakage against temperature, 1 at tleak: saturation current with
+# its T^3 prefactor and the band gap's activation
+
+proc kumra::model::shape {temp} {
+    variable tleak
+    variable gap
+    set kelvin [expr {[number temperature $temp] + 273.15}]
+    set reference [expr {$tleak + 273.15}]
+    return [expr {($kelvin / $reference) ** 3 * exp($gap / 8.617333e-5 * (1.0 / $reference - 1.0 / $kelvin))}]
+}
+
+# trim bits that are low, whose switches are off
+proc kumra::model::off_bits {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "code $code is outside 0 to 31"
+    }
+    set off 0
+    for {set bit 0} {$bit < 5} {incr bit} {
+        incr off [expr {!(($code >> $bit) & 1)}]
+    }
+    return $off
+}
+
+# Each switched unit carries (1 + ksw dt) of a base unit, and the code adds
+# junction leakage of leak_on for each switched unit and leak_off for each
+# off switch, both counted from code 16. ends holds the mean output at other
+# codes, {code {temp current ...} ...}, and means the code-16 mean at each
+# temperature. The relation is linear in the three terms to first order.
+
+proc kumra::model::code_terms {base ends means} {
+    variable tnom
+    set rows {}
+    set ys {}
+    dict for {code sweep} $ends {
+        set off [off_bits $code]
+        set scale [expr {($base + $code) / ($base + 16.0)}]
+        set share [expr {$code / ($base + $code) - 16.0 / ($base + 16.0)}]
+        dict for {temp current} $sweep {
+            if {![dict exists $means $temp]} {
+                error "no code-16 output at $temp C for code $code"
+            }
+            set reference [positive "code-16 output at $temp C" [dict get $means $temp]]
+            set dt [expr {[number temperature $temp] - $tnom}]
+            set ratio [expr {[positive "output at code $code, $temp C" $current] / $reference}]
+            set leak [expr {[shape $temp] / $reference}]
+            lappend rows [list [expr {$scale * $share * $dt}] [expr {($code - 16) * $leak}] [expr {($off - 4) * $leak}]]
+            lappend ys [expr {$ratio - $scale}]
+        }
+    }
+    return [solve $rows $ys]
 }
 
 # base units from the currents at codes 8, 16 and 24
@@ -112,11 +222,12 @@ proc kumra::model::mean {values} {
 #   codes     {i8 i16 i24}, mean output at tnom and vnom
 #   supply    {vlow ilow vhigh ihigh}, mean output at tnom and code 16
 #   output    {vref iref vshifted ishifted}, output 0 at tnom, vnom and code 16
+#   ends      {code {temp current ...} ...}, mean output at other codes and vnom
 
 proc kumra::model::fit {runs} {
     variable tnom
     variable vnom
-    foreach key {sweep codes supply output} {
+    foreach key {sweep codes supply output ends} {
         if {![dict exists $runs $key]} {
             error "block runs lack $key"
         }
@@ -180,8 +291,15 @@ proc kumra::model::fit {runs} {
     set iref [positive "output current at $vref V" $iref]
     set kout [expr {([positive "output current at $vshifted V" $ishifted] - $iref) / $step / $iref}]
 
+    set byTemp [dict create]
+    foreach temp [dict keys $sweep] current $means {
+        dict set byTemp $temp $current
+    }
+    lassign [code_terms $base [dict get $runs ends] $byTemp] ksw leakOn leakOff
+
     return [dict create iptat $iptat ictat $ictat kptat $kptat kvbe $kvbe \
-        tcr1 $tcr1 tcr2 $tcr2 base $base ksup $ksup kout $kout vout_ref $vref \
+        tcr1 $tcr1 tcr2 $tcr2 base $base ksw $ksw leak_on $leakOn leak_off $leakOff \
+        ksup $ksup kout $kout vout_ref $vref \
         gain0 [lindex $gains 0] gain1 [lindex $gains 1] gain2 [lindex $gains 2] gain3 [lindex $gains 3] \
         tnom $tnom vnom $vnom]
 }

@@ -10,6 +10,7 @@ proc synthetic {case} {
     set share [expr {[dict get $p iptat] / ([dict get $p iptat] + [dict get $p ictat])}]
     set drop27 [expr {$share / (1.0 - $share) * $va27 / $kumra::model::ratio}]
     set sweep [dict create]
+    set ends [dict create]
     foreach temp [dict get $case temps] {
         set dt [expr {$temp - 27.0}]
         set rho [expr {1.0 + [dict get $p tcr1] * $dt + [dict get $p tcr2] * $dt * $dt}]
@@ -20,6 +21,16 @@ proc synthetic {case} {
         set ve [expr {$vb - $drop27 * (1.0 + [dict get $p kptat] * $dt)}]
         set row [lmap gain [dict get $case gains] {expr {$gain * $core}}]
         dict set sweep $temp [concat $row $va $vb $ve]
+
+        # other codes with the model's own code terms
+        set mean [expr {$core * [tcl::mathop::+ {*}[dict get $case gains]] / 4.0}]
+        set switched [expr {1.0 + [dict get $p ksw] * $dt}]
+        foreach code {0 31} {
+            set scale [expr {([dict get $p base] + $code * $switched) / ([dict get $p base] + 16.0 * $switched)}]
+            set leak [expr {[kumra::model::shape $temp] * ([dict get $p leak_on] * ($code - 16)
+                + [dict get $p leak_off] * ([kumra::model::off_bits $code] - 4))}]
+            dict set ends $code $temp [expr {$mean * $scale + $leak}]
+        }
     }
     set nominal [expr {[dict get $p iptat] + [dict get $p ictat]}]
     set lsb [expr {$nominal / ([dict get $p base] + 16.0)}]
@@ -29,7 +40,7 @@ proc synthetic {case} {
     set iref [expr {1.01 * $nominal}]
     set vref [dict get $p vout_ref]
     set output [list $vref $iref [expr {$vref - 0.4}] [expr {$iref * (1.0 - 0.4 * [dict get $p kout])}]]
-    return [dict create sweep $sweep codes $codes supply $supply output $output]
+    return [dict create sweep $sweep codes $codes supply $supply output $output ends $ends]
 }
 
 set case [cases::load model_runs.case]
@@ -39,6 +50,13 @@ set fitted [kumra::model::fit $runs]
 foreach key {iptat ictat kptat kvbe tcr1 tcr2 base ksup kout vout_ref} {
     test fit-$key "fit recovers $key" -body {
         cases::near [dict get $case parameters $key] [dict get $fitted $key] 1e-6
+    } -result 1
+}
+
+# the code terms are fitted to first order, so they come back less exactly
+foreach {key tolerance} {ksw 1e-3 leak_on 1e-2 leak_off 1e-3} {
+    test fit-$key "fit recovers $key" -body {
+        cases::near [dict get $case parameters $key] [dict get $fitted $key] $tolerance
     } -result 1
 }
 
@@ -78,6 +96,54 @@ test units-known "LSB and base units from codes 8, 16 and 24" -body {
     lassign [kumra::model::units [expr {46 * $lsb}] 100e-9 [expr {62 * $lsb}]] got base
     list [cases::near $lsb $got 1e-9] [cases::near 38.0 $base 1e-9]
 } -result {1 1}
+
+test solve-known "three coefficients of an exact fit" -body {
+    set rows {}
+    set ys {}
+    foreach x {-2 -1 0 1 2 3} {
+        lappend rows [list 1.0 $x [expr {$x * $x * $x}]]
+        lappend ys [expr {0.5 - 2.0 * $x + 0.25 * $x * $x * $x}]
+    }
+    lmap expected {0.5 -2.0 0.25} got [kumra::model::solve $rows $ys] {cases::near $expected $got 1e-9}
+} -result {1 1 1}
+
+test solve-order "coefficients follow their columns" -body {
+    set rows {{1.0 0.0} {0.0 1.0} {1.0 1.0}}
+    lmap expected {3.0 -1.0} got [kumra::model::solve $rows {3.0 -1.0 2.0}] {cases::near $expected $got 1e-9}
+} -result {1 1}
+
+test solve-singular "two equal columns fail" -body {
+    kumra::model::solve {{1.0 1.0} {2.0 2.0} {3.0 3.0}} {1.0 2.0 3.0}
+} -returnCodes error -match glob -result {*do not fix every coefficient*}
+
+test shape-reference "junction shape is 1 at its reference and rises with temperature" -body {
+    list [cases::near 1.0 [kumra::model::shape 125] 1e-12] \
+        [expr {[kumra::model::shape 150] > 3.0 * [kumra::model::shape 125]}] \
+        [expr {[kumra::model::shape 27] < 1e-4}]
+} -result {1 1 1}
+
+test shape-known "junction shape at 100 C" -body {
+    cases::near [expr {(373.15 / 398.15) ** 3 * exp(1.12 / 8.617333e-5 * (1.0 / 398.15 - 1.0 / 373.15))}] \
+        [kumra::model::shape 100] 1e-12
+} -result 1
+
+test off-bits-known "off switches of codes 0, 16, 21 and 31" -body {
+    lmap code {0 16 21 31} {kumra::model::off_bits $code}
+} -result {5 4 2 0}
+
+test off-bits-range "a code outside 0 to 31 fails" -body {
+    kumra::model::off_bits 32
+} -returnCodes error -match glob -result {*outside 0 to 31*}
+
+test fit-no-ends "block runs without the other codes fail" -body {
+    kumra::model::fit [dict remove $runs ends]
+} -returnCodes error -result {block runs lack ends}
+
+test fit-ends-garbled "a garbled current at code 31 fails" -body {
+    set ends [dict get $runs ends]
+    dict set ends 31 90 1.2e-7x
+    kumra::model::fit [dict replace $runs ends $ends]
+} -returnCodes error -match glob -result {*not a finite number*}
 
 # worst error, with the worst first and last
 foreach {order model transistors} {
