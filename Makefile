@@ -76,6 +76,7 @@ curves: netlists layout
 	@rm -rf build/curves && mkdir -p build/curves
 	signoff sim doc/curves/curves.toml drift codes compliance psrr rail --corner tt,slow,fast,skew,fast_res_high --samples 0 -j $(JOBS) --out build/curves/main
 	signoff sim doc/curves/curves.toml startup --corner tt,slow,fast,skew,fast_res_high --samples 0 --at ramp=10u,1m -j $(JOBS) --out build/curves/startup
+	signoff sim doc/curves/curves.toml replicas --corner fast --samples 0 -j $(JOBS) --out build/curves/replicas
 	gnuplot -e "dir='build/curves'" doc/curves/curves.gp
 	$(PYTHON_EXE) doc/curves/layout.py build/layout/kumra_bias.gds doc/curves/layout.png
 	$(MAKE) -s doc/curves/kumra_core.png SCHEMATIC_AREA="1840 800 -420 -360 1440 440"
