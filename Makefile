@@ -20,7 +20,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
 
 # each script runs in build/layout and writes CELL.mag and CELL.gds there
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
@@ -45,7 +45,7 @@ build/model/kumra.osdi: model/kumra.va
 	@mkdir -p build/model
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
-typical: netlists
+typical: netlists layout
 	signoff sim signoff/kumra.toml func --corner tt
 
 test:
@@ -68,14 +68,15 @@ crossings: netlists layout
 yield: netlists layout
 	@rm -rf build/yield build/yield.log
 	start=$$(date +%s); \
-	signoff sim yield/yield.toml yield --corner tt,slow,fast,skew --samples 200 --seed 1 -j $(JOBS) --out build/yield > build/yield.log 2>&1; status=$$?; \
+	signoff sim yield/yield.toml yield --corner tt,slow,fast,skew,fast_res_high --samples 200 --seed 1 -j $(JOBS) --out build/yield > build/yield.log 2>&1; status=$$?; \
 	tclsh tools/yield_record.tcl build/yield/spec doc/yield.rst "run of $$(date -u +%Y-%m-%d) at $$(git rev-parse --short HEAD)" $$(( $$(date +%s) - start )) $$status
 
-# datasheet curves at the four corners of the lock and a picture of the drawn block
+# datasheet curves at the five corners of the lock and a picture of the drawn block
 curves: netlists layout
 	@rm -rf build/curves && mkdir -p build/curves
-	signoff sim doc/curves/curves.toml drift codes compliance psrr rail --corner tt,slow,fast,skew --samples 0 -j $(JOBS) --out build/curves/main
-	signoff sim doc/curves/curves.toml startup --corner tt,slow,fast,skew --samples 0 --at ramp=10u,1m -j $(JOBS) --out build/curves/startup
+	signoff sim doc/curves/curves.toml drift codes compliance psrr rail --corner tt,slow,fast,skew,fast_res_high --samples 0 -j $(JOBS) --out build/curves/main
+	signoff sim doc/curves/curves.toml startup --corner tt,slow,fast,skew,fast_res_high --samples 0 --at ramp=10u,1m -j $(JOBS) --out build/curves/startup
+	signoff sim doc/curves/curves.toml replicas --corner fast --samples 0 -j $(JOBS) --out build/curves/replicas
 	gnuplot -e "dir='build/curves'" doc/curves/curves.gp
 	$(PYTHON_EXE) doc/curves/layout.py build/layout/kumra_bias.gds doc/curves/layout.png
 	$(MAKE) -s doc/curves/kumra_core.png SCHEMATIC_AREA="1840 800 -420 -360 1440 440"
