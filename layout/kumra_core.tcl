@@ -10,8 +10,8 @@ set cve_size 10
 
 set unit_w 1
 set unit_l 4
-set mp1_count 54
-set mp2_count 54
+set mp1_count 48
+set mp2_count 48
 set mpd_count 32
 set unit_rows 7
 
@@ -97,9 +97,12 @@ lassign [half_size $unit_cell] tile_x tile_y
 set tile_x [expr {2 * $tile_x}]
 set tile_y [expr {2 * $tile_y}]
 set unit_total [expr {$mp1_count + $mp2_count + $mpd_count}]
-set unit_cols [expr {$unit_total / $unit_rows}]
-if {$unit_cols * $unit_rows != $unit_total} {
-    error "unit count $unit_total does not fill $unit_rows rows"
+set unit_cols [expr {($unit_total + $unit_rows - 1) / $unit_rows}]
+set slot_total [expr {$unit_cols * $unit_rows}]
+foreach count [list $mp1_count $mp2_count $mpd_count] {
+    if {$count % 2} {
+        error "unit count $count is odd and cannot be placed point-symmetric"
+    }
 }
 set tile_cols [expr {$unit_cols + 2}]
 set array_x [expr {$bank_right + 4.0}]
@@ -262,15 +265,17 @@ foreach side {-1 1} {
 }
 
 # PMOS array, point-symmetric about its centre
+# slots left over are dummies like the row ends, an odd one at the centre
 
-set half_units [expr {$unit_total / 2}]
+set half_units [expr {$slot_total / 2}]
 set target(A) [expr {$mp1_count / 2}]
 set target(B) [expr {$mp2_count / 2}]
 set target(D) [expr {$mpd_count / 2}]
-foreach t {A B D} { set placed($t) 0 }
+set target(X) [expr {($slot_total - $unit_total) / 2}]
+foreach t {A B D X} { set placed($t) 0 }
 for {set i 0} {$i < $half_units} {incr i} {
     set best ""
-    foreach t {A B D} {
+    foreach t {A B D X} {
         set lag [expr {double($target($t)) * ($i + 1) / $half_units - $placed($t)}]
         if {$best eq "" || $lag > $best_lag + 1e-9} {
             set best $t
@@ -279,7 +284,10 @@ for {set i 0} {$i < $half_units} {incr i} {
     }
     incr placed($best)
     set unit_type($i) $best
-    set unit_type([expr {$unit_total - 1 - $i}]) $best
+    set unit_type([expr {$slot_total - 1 - $i}]) $best
+}
+if {$slot_total % 2} {
+    set unit_type($half_units) X
 }
 
 for {set row 0} {$row < $unit_rows} {incr row} {

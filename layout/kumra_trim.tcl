@@ -27,15 +27,16 @@ proc finger_x {j} { global array_x finger_pitch; return [expr {$array_x + ($j - 
 proc row_y {r} { global array_y row_pitch; return [expr {$array_y + $r * $row_pitch}] }
 proc strip_y {s} { global array_y row_pitch; return [expr {$array_y - 0.82 + $s * $row_pitch}] }
 
-# drain of each pair of units, rows from the bottom, pairs from the west
+# drain of each pair of units, rows from the bottom, pairs from the west,
+# with a dummy pair on VDD at two opposite corners
 set pairs {
-    {IOUT IOUT IOUT IOUT IOUT}
+    {VDD IOUT IOUT IOUT IOUT}
     {SEG4 IOUT SEG4 IOUT SEG4}
     {IOUT SEG3 SEG0 SEG3 IOUT}
     {SEG4 SEG2 SEG1 SEG2 SEG4}
     {IOUT SEG3 IOUT SEG3 IOUT}
     {SEG4 IOUT SEG4 IOUT SEG4}
-    {IOUT IOUT IOUT IOUT IOUT}
+    {IOUT IOUT IOUT IOUT VDD}
 }
 # metal2 track of each drain net, as an offset from the row centre
 set tracks {
@@ -53,10 +54,14 @@ array set bus_vias {}
 
 for {set r 0} {$r < 7} {incr r} {
     set y [row_y $r]
-    # row 2 breaks its diffusion after the drain of MU0
+    # row 2 breaks its diffusion after the drain of MU0, and row 4 before
+    # the drain of its single base unit, the point image of MU0
     if {$r == 2} {
         place $row6 ROW2W [expr {$array_x - 3 * $finger_pitch}] $y
         place $row5 ROW2E [expr {$array_x + 3.5 * $finger_pitch}] $y
+    } elseif {$r == 4} {
+        place $row5 ROW4W [expr {$array_x - 3.5 * $finger_pitch}] $y
+        place $row6 ROW4E [expr {$array_x + 3 * $finger_pitch}] $y
     } else {
         place $row12 ROW$r $array_x $y
     }
@@ -65,6 +70,11 @@ for {set r 0} {$r < 7} {incr r} {
     for {set pair 0} {$pair < 5} {incr pair} {
         set net [lindex $pairs $r $pair]
         set x [finger_x [expr {2 * $pair + 2}]]
+        if {$net eq "VDD"} {
+            rect m1 [expr {[finger_x [expr {2 * $pair + 1}]] - 0.115}] [expr {$y - 0.115}] \
+                [expr {[finger_x [expr {2 * $pair + 3}]] + 0.115}] [expr {$y + 0.115}]
+            continue
+        }
         via1 $x [expr {$y + [dict get $offsets $net]}]
         if {![dict exists $first $net]} { dict set first $net $x }
     }
@@ -75,8 +85,9 @@ for {set r 0} {$r < 7} {incr r} {
     }
 }
 
-# field poly across the break keeps the poly pattern of row 2 regular
+# field poly across the breaks keeps the poly pattern of rows 2 and 4 regular
 rect poly [expr {[finger_x 6] + 0.22}] [expr {[strip_y 2] + 0.1}] [expr {[finger_x 7] - 0.22}] [expr {[strip_y 3] - 0.1}]
+rect poly [expr {[finger_x 5] + 0.22}] [expr {[strip_y 4] + 0.1}] [expr {[finger_x 6] - 0.22}] [expr {[strip_y 5] - 0.1}]
 
 # gate strips, fingers 1 to 10 on VG and the dummy fingers 0 and 11 on VDD
 set vg_x [expr {[finger_x 0] + 2.0}]
