@@ -7,14 +7,16 @@ Trim bank
 kumra_trim copies the core mirror current onto IOUT, the input of the output
 mirror. Every unit is a separate sky130_fd_pr__pfet_01v8 instance of W = 1 um,
 L = 4 um, nf = 1, with its source and n-well on VDD and its gate on VG. It is
-the same unit as the core mirror, where 54 units carry 100 nA at the typical
-corner (about 1.85 nA each).
+the same unit as the core mirror, where 48 units carry a core branch of about
+100 nA at the typical corner (about 2.1 nA each).
 
-A base segment of 38 units drives IOUT directly and is always on. Five binary
+A base segment of 33 units drives IOUT directly and is always on. Five binary
 segments of 1, 2, 4, 8 and 16 units drive the internal nodes SEG0 to SEG4, and
 each segment reaches IOUT through a PMOS switch in its drain. TRIM4 is the MSB.
-Code 16 (TRIM4 high, all other bits low) gives 54 units and is the untrimmed
-default. The MSB segment is the single array instance MU4[15:0].
+Code 16 (TRIM4 high, all other bits low) gives 49 units and is the untrimmed
+default. The MSB segment is the single array instance MU4[15:0]. Four more
+units (MD[3:0]) have drain and source on VDD. They are the dummy pairs that
+keep the unit array full and carry no current.
 
 A bit that is high turns its segment on. Each bit drives a static CMOS
 inverter, and the inverter output drives the switch gate. The trim pins are
@@ -27,6 +29,32 @@ switch sits at VSG = 0 (slightly negative) and the segment units carry almost
 no current. With a bit high, the switch gate is at VSS and the segment node
 settles one switch VSG above VSS, about 0.75 to 1.05 V, as long as IOUT is
 lower than that.
+
+Trim range
+~~~~~~~~~~
+
+With B base units a part can be trimmed with one LSB to spare at each end
+when its code-16 current lies between 100 (B + 16) / (B + 30) nA and
+100 (B + 16) / (B + 1) nA. With B = 33 that is 77.8 to 144.1 nA, a ratio of
+1.85. The resistor crossings set the span that the range must cover. At
+27 C and 1.8 V the code-16 current falls to about 0.85 of its typical value
+with ff transistors and high resistors and rises to about 1.21 with ss
+transistors and low resistors, and mismatch adds a sigma of about 3.5 %. The
+OTA offset is most of that sigma.
+
+The code-16 current is set by the ratio of 49 trim units to the 48 units of a
+core branch, so it sits 2 % above the branch current (103.6 nA at the
+typical corner). Code 16 lies half an LSB above the middle of the range, and
+the spread is wider in LSB at the low-current end, so this centring leaves
+about equal margins at the two crossings in units of their own sigma. A core
+branch of 50 units with 34 base units puts code 16 at 101.5 nA but keeps
+only about 1 LSB at 3 sigma at ff with high resistors (Results).
+
+The base segment also sets the stop of the output mirror's gate-line
+precharge, which must lie below the final line level at code 0. The stop
+sits near 30 units of line current, so the code-0 current of 33 units keeps
+the stop 7.8 % below the final level at ff with high resistors and 11.3 % at
+the typical corner.
 
 Ports
 ~~~~~
@@ -52,8 +80,9 @@ Devices
 =================  ==========  ==========  =====  =============================
 Instance           Device      W/L (um)    Count  Reason for the size
 =================  ==========  ==========  =====  =============================
-MB[37:0]           pfet_01v8   1 / 4       38     core mirror unit
+MB[32:0]           pfet_01v8   1 / 4       33     core mirror unit
 MU0 to MU4[15:0]   pfet_01v8   1 / 4       31     core mirror unit
+MD[3:0]            pfet_01v8   1 / 4       4      dummies of the unit array
 MS0 to MS4         pfet_01v8   0.42 / 0.5  5      smallest p+ drain on IOUT
 MIP0 to MIP4       pfet_01v8   0.42 / 0.5  5      minimum inverter
 MIN0 to MIN4       nfet_01v8   0.42 / 0.5  5      minimum inverter
@@ -77,10 +106,10 @@ leakage of an off segment into IOUT is set by the switch drain junction. With
 all bits off, the bank puts 47 pA more into IOUT than the units' share, which
 is 0.05 % of 100 nA and well inside the 0.5 % budget before compensation.
 
-The units' share is measured with a separate copy of the 38 base units in the
+The units' share is measured with a separate copy of the base units in the
 testbench, on the same VG, with its drains on their own 0.7 V source. The
 unit drain junctions are part of the unit current, so they cancel in this
-difference. The ideal share of 38/54 of the 100 nA reference is not used,
+difference. The ideal share of the base units in the reference is not used,
 because channel-length modulation makes a unit at 0.7 V carry 1 % to 2 % more
 than a unit in the diode-connected reference, which would hide the leakage.
 
