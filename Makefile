@@ -26,13 +26,24 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "no layout for $*"; exit 1; }
 
-layout: $(LAYOUTS) build/layout/kumra_bias.gds
+layout: $(LAYOUTS) build/layout/kumra_bias.gds build/layout/kumra.gds
 
 # the top reads the leaves' .mag files from build/layout
 build/layout/kumra_bias.gds: layout/kumra_bias.tcl $(LAYOUTS)
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > kumra_bias.log 2>&1
 	@test -s $@ || { tail -20 build/layout/kumra_bias.log; echo "no layout for kumra_bias"; exit 1; }
+
+# the macro reads kumra_bias and kumra_mirror from build/layout and writes its LEF there
+build/layout/kumra.gds: layout/kumra.tcl layout/common.tcl build/layout/kumra_bias.gds build/layout/kumra_mirror.gds
+	@rm -f $@ build/layout/kumra.lef
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > kumra.log 2>&1
+	@test -s $@ && test -s build/layout/kumra.lef || { tail -20 build/layout/kumra.log; echo "no layout or LEF for kumra"; exit 1; }
+
+# schematic of the drawn macro for LVS: every leaf, kumra_bias and kumra without estimated wire loads
+build/kumra_macro/kumra.spice: $(NETLISTS) spice/kumra_bias.spice spice/kumra.spice
+	@mkdir -p build/kumra_macro
+	{ cat $(NETLISTS); grep -v '^cw' spice/kumra_bias.spice; grep -v '^cw' spice/kumra.spice; } > $@
 
 # schematic of the drawn top for LVS: the leaves and kumra_bias without its estimated wire loads
 build/kumra_bias/kumra_bias.spice: $(LEAVES:%=build/xschem/%.spice) spice/kumra_bias.spice
@@ -51,13 +62,14 @@ typical: netlists layout
 test:
 	tclsh tests/all.tcl
 
-# both configurations run whole, and either one failing fails the check
-check: netlists layout model build/kumra_bias/kumra_bias.spice test
+# the three configurations run whole, and any one failing fails the check
+check: netlists layout model build/kumra_bias/kumra_bias.spice build/kumra_macro/kumra.spice test
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
-	signoff run signoff/kumra.toml; macro=$$?; \
+	signoff run signoff/kumra.toml; models=$$?; \
 	signoff run signoff/kumra_bias.toml; bias=$$?; \
-	test $$macro -eq 0 && test $$bias -eq 0
+	signoff run signoff/kumra_macro.toml; macro=$$?; \
+	test $$models -eq 0 && test $$bias -eq 0 && test $$macro -eq 0
 
 # crossings outside the signed-off corners, recorded in doc/crossings.rst, failures too
 crossings: netlists layout
