@@ -2,7 +2,7 @@ CELLS := kumra_core kumra_ota kumra_startup kumra_leak kumra_trim kumra_mirror
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES := kumra_core kumra_ota kumra_startup kumra_leak kumra_trim
+LEAVES := kumra_core kumra_ota kumra_startup kumra_leak kumra_trim kumra_mirror
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 JOBS ?= 6
 

@@ -116,6 +116,69 @@ input drain (NIN)      0.134 V       0.128 V         0.161 V
 The trim bank therefore works into about 0.3 to 0.5 V, well inside its
 headroom at 1.62 V.
 
+Layout
+------
+
+The cell is 127.2 um wide and 109.3 um high (13,903 um2). The mirror array
+fills it above the VSS strap, and the five cascodes stand in a column at the
+array's east end. A band under the VDD strap holds MRQ on the input's
+column, with the precharge (MFL, MPQ[5:0], MFQ and MDQ[3:0]) to its west and
+the cascode bias leg (MPB[7:0] and MCB[4:0]) to its east. Every device comes
+from the PDK's generators with its own guard ring, and within the mirror
+array and the PMOS rows the rings of neighbouring devices coincide.
+
+Each finger of the five mirror devices is a separate 20 x 20 um device, and
+every finger has its source on the west side. The twenty fingers form four
+rows of five with a dummy at each row end.
+
+=====  ========  ========  ========  ========  ========
+Row    Column 0  Column 1  Column 2  Column 3  Column 4
+=====  ========  ========  ========  ========  ========
+3      MOUT3     MOUT2     MIN       MOUT1     MOUT0
+2      MOUT1     MOUT0     MIN       MOUT3     MOUT2
+1      MOUT2     MOUT3     MIN       MOUT0     MOUT1
+0      MOUT0     MOUT1     MIN       MOUT2     MOUT3
+=====  ========  ========  ========  ========  ========
+
+MIN takes the centre column, and each row holds one finger of every output.
+The arrangement is point-symmetric about the centre of the array, so all
+five devices share one centroid and the four outputs have equal second
+moments in x and in y. Only a saddle-shaped gradient is left uncancelled
+between outputs. The dummies have the fingers' W and an L of 4 um, with
+every terminal on the ring. They give the end fingers the same neighbouring
+poly and diffusion as the inner ones. Dummies at the full L would add 32 um
+to the width.
+
+The sources reach VSS risers at both ends of the array on a metal2 track in
+every row, not through the rings, because a drop of 0.1 mV in the rings'
+local interconnect would move a weak-inversion output by about 0.3 %. The
+gate line runs in metal1 over the gate contacts on every row boundary, and
+the five lines are joined by a spine at each end of the active columns. IIN
+arrives from the west edge on the west spine, MCIN's drain joins the east
+spine, and MRQ's gate contacts lie on the top line. Each drain has its own
+metal2 track in every row to a bus east of the array. The cascodes sit on
+the row boundaries, MCIN in the middle, and each has the same source and
+drain runs, so the four outputs leave on equal runs of 1.0 fF each.
+
+========  ==================  ===================================
+Port      Layer               Place
+========  ==================  ===================================
+VDD       metal1 and metal2   strap along the top edge, 1.6 um
+VSS       metal1 and metal2   strap along the bottom edge, 1.6 um
+VG        metal3              west edge, y = 105.76 um
+IIN       metal3              west edge, y = 102.77 um
+OUT0      metal2              east edge, y = 92.27 um
+OUT1      metal2              east edge, y = 70.70 um
+OUT2      metal2              east edge, y = 27.56 um
+OUT3      metal2              east edge, y = 5.99 um
+========  ==================  ===================================
+
+The extraction adds 374 fF of wiring to IIN, under 1 % of the gate line's
+capacitance. Each mirror drain (NIN, N[3:0]) carries 51 to 54 fF, CASC
+46 fF and VG 49 fF. The separate fingers give each mirror device 23.2 um2 of
+drain junction, twice what the schematic's expressions assume for four
+shared fingers, and the input has the same.
+
 Results
 -------
 
