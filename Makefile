@@ -2,7 +2,8 @@ CELLS := kumra_core kumra_ota kumra_startup kumra_leak kumra_trim kumra_mirror
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES := kumra_core kumra_ota kumra_startup kumra_leak kumra_trim kumra_mirror
+BIAS_LEAVES := kumra_core kumra_ota kumra_startup kumra_leak kumra_trim
+LEAVES := $(BIAS_LEAVES) kumra_mirror
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 JOBS ?= 6
 
@@ -46,9 +47,9 @@ build/kumra_macro/kumra.spice: $(NETLISTS) spice/kumra_bias.spice spice/kumra.sp
 	{ cat $(NETLISTS); grep -v '^cw' spice/kumra_bias.spice; grep -v '^cw' spice/kumra.spice; } > $@
 
 # schematic of the drawn top for LVS: the leaves and kumra_bias without its estimated wire loads
-build/kumra_bias/kumra_bias.spice: $(LEAVES:%=build/xschem/%.spice) spice/kumra_bias.spice
+build/kumra_bias/kumra_bias.spice: $(BIAS_LEAVES:%=build/xschem/%.spice) spice/kumra_bias.spice
 	@mkdir -p build/kumra_bias
-	{ cat $(LEAVES:%=build/xschem/%.spice); grep -v '^cw' spice/kumra_bias.spice; } > $@
+	{ cat $(BIAS_LEAVES:%=build/xschem/%.spice); grep -v '^cw' spice/kumra_bias.spice; } > $@
 
 model: build/model/kumra.osdi
 

@@ -27,13 +27,6 @@ proc centre {box} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-# metal4 over metal3 and its via
-proc via3_pad {x y} {
-    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
-    rect metal4 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 lassign [cell_size kumra_bias] bias_w bias_h
 lassign [cell_size kumra_mirror] mirror_w mirror_h
 
@@ -58,13 +51,9 @@ foreach name {VG IIN VDD VSS OUT0 OUT1 OUT2 OUT3} {
     set mirror($name) [list $layer [expr {$x1 + $mirror_x}] $y1 [expr {$x2 + $mirror_x}] $y2]
 }
 
-# VSS: the bias generator's bottom strap onto the mirror's
+# VSS: the bias generator's bottom strap onto the mirror's, on metal1
 lassign $mirror(VSS) layer mx1 my1 mx2 my2
 rect metal1 [expr {$bias_w - 1.0}] 0.2 [expr {$mirror_x + 1.0}] [expr {$my2 - 0.2}]
-rect metal2 [expr {$bias_w - 1.0}] 0.2 [expr {$mirror_x + 1.0}] [expr {$my2 - 0.2}]
-foreach x [list [expr {$bias_w - 0.5}] [expr {$mirror_x + 0.5}]] {
-    via1 $x [expr {$my2 / 2.0}]
-}
 
 # VDD: the trim row's top strap down the channel onto the mirror's top strap
 lassign $mirror(VDD) layer mx1 vdd_lo mx2 vdd_hi
@@ -74,13 +63,16 @@ rect metal2 [expr {$bias_w - 1.0}] [expr {$trim_vdd_y - 0.13}] [expr {$vdd_x + 0
 rect metal2 [expr {$vdd_x - 0.5}] $vdd_lo [expr {$vdd_x + 0.5}] [expr {$trim_vdd_y + 0.13}]
 rect metal2 [expr {$vdd_x - 0.5}] $vdd_lo [expr {$mirror_x + 1.0}] $vdd_hi
 
-# IIN: from the trim bank's output east over the replicas and down the channel
+# IIN: from the trim bank's output up clear of its neighbours, east over the
+# replicas and down the channel
 lassign [centre $bias(IOUT)] iout_x iout_y
 lassign [centre $mirror(IIN)] iin_x iin_y
 set iin_run_x [expr {$bias_w + 1.15}]
-via2 $iout_x $iout_y h
-run3 $iout_x $iout_y $iin_run_x $iout_y
-run3 $iin_run_x $iout_y $iin_run_x $iin_y
+set iin_y0 [expr {$iout_y + 1.2}]
+rect metal2 [expr {$iout_x - 0.16}] [expr {$iout_y - 0.13}] [expr {$iout_x + 0.16}] [expr {$iin_y0 + 0.3}]
+via2 $iout_x $iin_y0 v
+run3 $iout_x $iin_y0 $iin_run_x $iin_y0
+run3 $iin_run_x $iin_y0 $iin_run_x $iin_y
 run3 $iin_run_x $iin_y [expr {$mirror_x + 0.2}] $iin_y
 
 # VG: from the core's VG run under the trim row up to metal4, east over the
@@ -90,13 +82,13 @@ lassign [centre $mirror(VG)] mvg_x mvg_y
 set vg_run_y 127.4
 set vg_up_x 366.0
 set vg_run_x [expr {$bias_w + 0.3}]
-via3_pad $vg_up_x $vg_run_y
+via3 $vg_up_x $vg_run_y
 rect metal4 $vg_up_x [expr {$vg_run_y - 0.22}] $vg_run_x [expr {$vg_run_y + 0.22}]
-via3_pad $vg_run_x $vg_run_y
+via3 $vg_run_x $vg_run_y
 run3 $vg_run_x $vg_run_y $vg_run_x $mvg_y
-via3_pad $vg_run_x $mvg_y
+via3 $vg_run_x $mvg_y
 rect metal4 $vg_run_x [expr {$mvg_y - 0.22}] [expr {$mirror_x - 0.4}] [expr {$mvg_y + 0.22}]
-via3_pad [expr {$mirror_x - 0.4}] $mvg_y
+via3 [expr {$mirror_x - 0.4}] $mvg_y
 run3 [expr {$mirror_x - 0.4}] $mvg_y [expr {$mirror_x + 0.2}] $mvg_y
 
 # TRIM0 to TRIM4: the pins' metal2 stubs sit at the minimum pitch, so each
@@ -114,7 +106,7 @@ foreach bit {0 1 2 3 4} drop {0.5 1.2 1.9 1.2 0.5} shift {5.2 2.8 0.0 -2.8 -5.2}
     }
     via2 $out_x $level [expr {$shift == 0.0 ? "v" : "h"}]
     run3 $out_x $level $out_x $cross_y
-    via3_pad $out_x $cross_y
+    via3 $out_x $cross_y
     rect metal4 [expr {$out_x - 0.3}] $cross_y [expr {$out_x + 0.3}] $top_y
     set trim_x($bit) $out_x
 }
