@@ -45,16 +45,16 @@ OTA offset is most of that sigma.
 The code-16 current is set by the ratio of 49 trim units to the 48 units of a
 core branch, so it sits 2 % above the branch current (103.6 nA at the
 typical corner). Code 16 lies half an LSB above the middle of the range, and
-the spread is wider in LSB at the low-current end, so this centring leaves
-about equal margins at the two crossings in units of their own sigma. A core
-branch of 50 units with 34 base units puts code 16 at 101.5 nA but keeps
-only about 1 LSB at 3 sigma at ff with high resistors (Results).
+the spread in LSB is wider at the low-current end, so a code-16 current a
+little above 100 nA centres the two crossings. Both keep more than 1 LSB at
+3 sigma (Results).
 
 The base segment also sets the stop of the output mirror's gate-line
 precharge, which must lie below the final line level at code 0. The stop
-sits near 30 units of line current, so the code-0 current of 33 units keeps
-the stop 7.8 % below the final level at ff with high resistors and 11.3 % at
-the typical corner.
+sits at 30 to 31 units of line current, so the code-0 current of 33 units keeps
+the stop 6.1 % below the final level at ff with high resistors and 10.7 % at
+the typical corner. More base units would raise that margin and narrow the
+range.
 
 Ports
 ~~~~~
@@ -185,40 +185,86 @@ MNXB2
 Testbench
 ---------
 
-The figures below were simulated on the schematic netlists in ngspice, with
-the project's model headers, outside CI. The testbench drives VG from a
-diode-connected bank of 54 units fed with 100 nA from an ideal current
+The trim currents below come from the whole macro, with the drawn leaves
+extracted, in signoff sim runs of the codes and trim benches at 27 C and
+1.8 V. The codes bench reads OUT0 at every code without mismatch. The trim
+bench runs the production procedure on 30 mismatch samples a corner and
+reads codes 0 and 31 for the range. The private corner ss_res_low (ss, low
+resistors and capacitors) is the far end of the range from fast_res_high.
+
+The leakage figures come from a block testbench on the schematic netlists,
+outside CI, run with the earlier bank of 38 base units. It drives VG from a
+diode-connected bank of core units fed with 100 nA from an ideal current
 source, which stands in for the core. IOUT is held by a voltage source
 (0.7 V unless stated), each trim pin is driven from a source at VSS or VDD
 through 1 kOhm, and the start-up device is a sky130_fd_pr__pfet_01v8 of
 W = 1 um, L = 2 um with gate and source on VDD and its drain on VX, which is
-held by a voltage source. The testbench is not yet part of the project's
-benches, so no figure here is checked in CI. In the macro IOUT sits at the
-output mirror's gate line, 0.33 to 0.50 V over the corners (see Output
-mirror, Operating point), a little below the 0.5 V of the lowest test
-point.
+held by a voltage source. The switches, inverters and replicas are the same
+in the present bank, and the bank leakage is set by the switch drains, so
+these figures still apply. In the macro IOUT sits at the output mirror's
+gate line, 0.33 to 0.50 V over the corners (see Output mirror, Operating
+point).
 
 Results
 -------
 
-Currents are into IOUT, from the schematic. Typical is tt, 1.8 V, 27 C. Slow
-is ss, 1.62 V, -20 C. Fast is ff, 1.98 V, 125 C. "Leak" says whether
-kumra_leak is connected.
+OUT0 at 27 C and 1.8 V, no mismatch, from the codes bench.
+
+=============  ========  ========  ========  ========  ========  ===========
+Corner         Code 0    Code 8    Code 16   Code 24   Code 31   LSB
+=============  ========  ========  ========  ========  ========  ===========
+tt             70.24 nA  86.93 nA  103.58    120.28    134.92    2.084 nA
+slow           63.80     78.96     94.09     109.26    122.56    1.894
+fast           79.61     98.53     117.41    136.33    152.94    2.363
+skew           82.43     102.08    121.70    141.36    158.61    2.455
+fast_res_high  59.80     74.00     88.18     102.39    114.86    1.774
+ss_res_low     84.95     105.15    125.30    145.50    163.22    2.522
+=============  ========  ========  ========  ========  ========  ===========
+
+The LSB is (I24 - I8) / 16, as the trim procedure takes it. The resistor
+crossings put code 16 at 0.851 (fast_res_high) and 1.210 (ss_res_low) of its
+typical value.
+
+Trim range and accuracy over 30 mismatch samples a corner, from the trim
+bench. The margins are in LSB, each part in its own LSB.
+
+=============  ==============  ==============  =======  =================
+Corner         Code 0 to       100 nA to       Code     Trimmed outputs
+               100 nA          code 31
+=============  ==============  ==============  =======  =================
+tt             10.90 to 17.31  13.78 to 20.26  11..17   98.79 to 101.43 nA
+slow           15.44 to 22.44  8.64 to 15.72   15..22   98.41 to 101.29 nA
+fast           5.59 to 11.33   19.76 to 25.57  5..11    98.25 to 101.48 nA
+skew           4.24 to 9.76    21.33 to 26.92  4..9     97.47 to 101.51 nA
+fast_res_high  18.78 to 26.13  4.96 to 12.38   19..26   98.87 to 101.13 nA
+ss_res_low     3.08 to 8.55    22.53 to 28.07  3..8     97.90 to 101.56 nA
+=============  ==============  ==============  =======  =================
+
+At the two crossings the narrow margin has a mean of 8.70 LSB and a sigma of
+1.88 LSB (fast_res_high, 100 nA to code 31) and a mean of 5.76 LSB and a
+sigma of 1.40 LSB (ss_res_low, code 0 to 100 nA). At 3 sigma that leaves
+3.05 and 1.57 LSB. Two other points were run with two draws of 30 samples
+at each crossing. With 34 base units on core branches of 50 units (code 16
+at 101.5 nA) the schematic netlists left 1.04 LSB at 3 sigma at
+fast_res_high. With 35 base units on branches of 50 units the extracted
+leaves left 0.54 and 0.50 LSB, and one sample kept only 0.85 LSB at
+fast_res_high.
+
+The gate-line precharge of the output mirror was checked at code 0 by
+drawing a staircase of 1 nA steps out of the gate line and finding where
+OUT0 stops following it by more than 1 %. Its stop lies 10.7 % below the
+final line current at the typical corner and 6.1 % below at fast_res_high.
+Over 30 mismatch samples at fast_res_high the mean is 6.5 % (sigma 1.8 %),
+and in one sample the stop lies within the first step, less than 1.6 %
+below the final current.
+
+Leakage, from the block testbench on the schematic. Slow is ss, 1.62 V,
+-20 C. Fast is ff, 1.98 V, 125 C. "Leak" says whether kumra_leak is
+connected.
 
 =============================================  =======  ====  ===========================
 Figure                                         Corner   Leak  Value
 =============================================  =======  ====  ===========================
-IOUT, code 0                                   typical  no    71.17 nA
-IOUT, code 8                                   typical  no    86.03 nA
-IOUT, code 16                                  typical  no    100.85 nA
-IOUT, code 24                                  typical  no    115.70 nA
-IOUT, code 31                                  typical  no    128.73 nA
-LSB, (I24 - I8) / 16                           typical  no    1.854 nA
-IOUT, code 16, with kumra_leak                 typical  yes   100.84 nA
-IOUT, code 16, IOUT at 0.5 / 0.7 / 1.0 V       typical  yes   101.37 / 100.84 / 99.99 nA
-IOUT, code 31, IOUT at 0.5 / 0.7 / 1.0 V       typical  yes   129.25 / 128.73 / 127.77 nA
-IOUT, code 16, IOUT at 0.5 / 0.7 / 1.0 V       slow     yes   100.22 / 99.63 / 98.72 nA
-IOUT, code 31, IOUT at 0.5 / 0.7 / 1.0 V       slow     yes   127.68 / 127.09 / 126.14 nA
 SEG4 at code 16, IOUT at 1.0 V                 slow     yes   1.047 V
 Bank leakage into IOUT, all bits off           fast     no    46.6 pA (0.047 %)
 Bank leakage into IOUT, all bits off           fast     yes   -4.5 pA
@@ -229,10 +275,6 @@ kumra_leak current from VDD, codes 0 to 31     typical  yes   8 to 12 pA
 kumra_leak current into VSS                    typical  yes   16 pA
 =============================================  =======  ====  ===========================
 
-The drop of about 1.4 % at code 16 from IOUT = 0.5 V to 1.0 V comes from
-the output conductance of the base units, which sit on IOUT. The switched
-segments work into their own nodes and barely see IOUT. The output mirror input sits between 0.6 and 0.9 V.
-
 The compensated leakage is slightly negative. The mirrors copy within
 0.1 %, but the collector sits about 0.4 V below IOUT at the fast corner, so
 the replica drain junctions see a larger reverse bias than the switch drains.
@@ -242,12 +284,8 @@ fast corner. The net current taken out of IOUT by kumra_leak therefore falls
 from 51 pA at code 0 to 4 pA at code 31. At 27 C every junction shows about
 1 pA, which is the simulator's gmin (1 pS) rather than device leakage.
 
-An operating point was run with kumra_leak connected at codes 0, 16 and 31
-at tt (1.8 V), ss (1.62 V) and ff (1.98 V), each at -20 C and 125 C. Every
-one converged, and code 16 lies between 99.6 and 102.0 nA. At ss the
-start-up device geometry (W = 1 um, L = 2 um) prints a model-card warning
-(Eta0 negative) for the device and its replica. The geometry is set by the
-start-up cell and was not changed here.
+At ss the start-up device geometry (W = 1 um, L = 2 um) prints a model-card
+warning (Eta0 negative) for the device and its replica. The geometry is set
+by the start-up cell.
 
-An MSB segment built from 8 units (MU4[7:0]) gives 86.02 nA at code 16 at the
-typical corner, 85.3 % of the correct value.
+An MSB segment of 8 units would put code 16 at 41 units, 84 % of its value.
