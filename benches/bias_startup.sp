@@ -1,5 +1,5 @@
 kumra bias_startup: drawn bias generator from a supply ramp, loaded by the output mirror and the front end
-* the output mirror stays a schematic
+* the output mirror's schematic is the drawn block's load here
 .include $ROOT/build/xschem/kumra_mirror.spice
 
 .param t0 = {ramp*1.62/vdd}
@@ -22,12 +22,8 @@ xbias vdd 0 t0 t1 t2 t3 t4 iin vg kumra_bias
 xmirror vdd 0 vg iin out0 out1 out2 out3 kumra_mirror
 
 * wire loads of the macro's own level
-cwvg vg 0 100f
-cwiin iin 0 100f
-cwout0 out0 0 200f
-cwout1 out1 0 200f
-cwout2 out2 0 200f
-cwout3 out3 0 200f
+cwvg vg 0 15f
+cwiin iin 0 10f
 
 vo0 load0 out0 0
 vo1 load1 out1 0

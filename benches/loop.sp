@@ -25,15 +25,11 @@ xmirror vdd 0 vg iin out0 out1 out2 out3 kumra_mirror
 
 * wire loads as in kumra_bias and kumra
 cwvx vx 0 30f
-cwvg vg 0 120f
+cwvg vg 0 35f
 cwva va 0 5f
 cwvb vb 0 10f
 cwve ve 0 10f
-cwiin iin 0 100f
-cwout0 out0 0 200f
-cwout1 out1 0 200f
-cwout2 out2 0 200f
-cwout3 out3 0 200f
+cwiin iin 0 10f
 
 * front-end input devices
 xfe0 out0 out0 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

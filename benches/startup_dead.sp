@@ -15,7 +15,7 @@ xstart vdd 0 vx vg vb ve kumra_startup
 
 * wire loads as in kumra_bias and kumra
 cwvx vx 0 30f
-cwvg vg 0 120f
+cwvg vg 0 35f
 cwva va 0 5f
 cwvb vb 0 10f
 cwve ve 0 10f

@@ -4,11 +4,9 @@
 xbias VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IIN VG kumra_bias
 xmirror VDD VSS VG IIN OUT0 OUT1 OUT2 OUT3 kumra_mirror
 
-* estimated wire loads: VG and IIN cross to the mirror, outputs run to the front end
-cwvg VG VSS 100f
-cwiin IIN VSS 100f
-cwout0 OUT0 VSS 200f
-cwout1 OUT1 VSS 200f
-cwout2 OUT2 VSS 200f
-cwout3 OUT3 VSS 200f
+* wiring of the drawn macro between its two cells, from signoff extract of kumra
+* against the extractions of kumra_bias and kumra_mirror (2026-12-23): VG 11 fF and
+* IIN 9 fF, rounded up; the outputs leave at the mirror's own pins and add nothing
+cwvg VG VSS 15f
+cwiin IIN VSS 10f
 .ends
