@@ -5,10 +5,10 @@ set nu_w 1
 set nu_l 8
 
 # unit counts, gate net and drain net
-set vg_units {{MTS VG TS 8} {MSP VG SG 16} {MKB VG DB 2} {MKE VG DE 2}}
-set dg_units {{MPG DG DG 8} {MPO DG QB 8}}
-set pair_units {{MPB VB DB 8} {MPE VE DE 5}}
-set nmos_units {{MNB DB DB 4} {MNG DB DG 4} {MNE DE DE 4} {MNF DE QB 4}}
+set vg_units {{MTS VG TS 12} {MSP VG SG 16} {MKE VG DE 2} {MPL VG QN 2}}
+set dg_units {{MPG DG DG 8} {MPO DG QA 8}}
+set pair_units {{MPB VB DB 9} {MPE VE DE 4}}
+set nmos_units {{MNB DB DB 4} {MNG DB DG 4} {MNE DE DE 4} {MNF DE QA 4}}
 set pmos_cols 4
 set nmos_cols 2
 
@@ -17,6 +17,12 @@ set msu_w 0.42
 set msu_l 8
 set mi2n_w 0.42
 set mi2n_l 1
+set ma_w 1
+set ma_l 1
+set mb_w 1
+set mb_l 1
+set me_w 8
+set me_l 1
 
 # capacitor, W and L in um
 set cqb_size 6
@@ -67,6 +73,9 @@ set nu_cell [device sky130_fd_pr__nfet_01v8 w $nu_w l $nu_l nf 1 guard 1]
 # MSU and MSR as the replica MRX in kumra_leak: drain on the left contact, gate contact on top
 set msu_cell [device sky130_fd_pr__pfet_01v8 w $msu_w l $msu_l nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0]
 set mi2n_cell [device sky130_fd_pr__nfet_01v8 w $mi2n_w l $mi2n_l nf 1 guard 1]
+set ma_cell [device sky130_fd_pr__nfet_01v8 w $ma_w l $ma_l nf 1 guard 1]
+set me_cell [device sky130_fd_pr__nfet_01v8 w $me_w l $me_l nf 1 guard 1]
+set mb_cell [device sky130_fd_pr__pfet_01v8 w $mb_w l $mb_l nf 1 guard 1]
 set cqb_cell [device sky130_fd_pr__cap_mim_m3_1 w $cqb_size l $cqb_size nx 1 ny 1]
 set res_cell [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $seg_l nx $seg_count guard 1]
 load kumra_startup
@@ -87,13 +96,15 @@ set left_bus(VG) 0.6
 set nmos_right [expr {$array_x + ($nmos_cols + 2) * 2 * $nu_hx}]
 set pmos_right [expr {$array_x + ($pmos_cols + 2) * 2 * $pu_hx}]
 set channel_x [expr {max($nmos_right, $pmos_right) + 1.1}]
-set bus_nets {TS DB DE DG QB SG SU RS}
+# QA, the comparator's output, sits between two nets that stay still while it
+# moves; a neighbour that moves against it slows the re-arm
+set bus_nets {TS DB DE DG QN QB SG QA RS SU}
 set i 0
 foreach net $bus_nets {
     set bus($net) [expr {$channel_x + 0.8 * $i}]
     incr i
 }
-set bank_left [expr {$bus(RS) + 1.4}]
+set bank_left [expr {$bus([lindex $bus_nets end]) + 1.4}]
 set bank_x [expr {$bank_left + $ring_x}]
 set bank_bottom 4.3
 set bank_y [expr {$bank_bottom + $ring_y}]
@@ -207,8 +218,13 @@ proc array_rows {rows x0 y0 hx hy cell gate_y tag} {
     foreach row $rows {
         set yc [expr {$y0 + ($r + 0.5) * $pitch_y}]
         lassign [row_nets $row] gates drains
-        set gate_track([lindex $gates 0]) [expr {$yc + $gate_y}]
-        set gate_side([lindex $gates 0]) 1
+        # a lone inner gate net runs under the row, away from its one drain track
+        set side 1
+        if {[llength $gates] == 1 && [llength $drains] == 1 && [lsearch $left_nets [lindex $gates 0]] < 0} {
+            set side -1
+        }
+        set gate_track([lindex $gates 0]) [expr {$yc + $side * $gate_y}]
+        set gate_side([lindex $gates 0]) $side
         if {[llength $gates] > 1} {
             set gate_track([lindex $gates 1]) [expr {$yc - $gate_y}]
             set gate_side([lindex $gates 1]) -1
@@ -304,7 +320,8 @@ dict lappend bus_points TS $pair_top
 
 # VG and DG units on VDD, ring tied to the VDD strap along the west side
 
-set pmos_y0 [expr {$pair_top + 2.0}]
+# room for four pair rows, so VG keeps the pin height that kumra_bias meets
+set pmos_y0 [expr {max($pair_top, $pair_y0 + 8 * $pu_hy) + 2.0}]
 set pmos_rows [concat [plan $vg_units $pmos_cols] [plan $dg_units $pmos_cols]]
 set pmos_top [array_rows $pmos_rows $array_x $pmos_y0 $pu_hx $pu_hy $pu_cell [expr {$pu_w / 2.0 + 0.32}] MV]
 ring_side $array_x $pmos_y0 $pmos_top $pmos_y0 $height
@@ -461,6 +478,50 @@ set vss_y [expr {$n_y - $mi2n_hy}]
 li_via $vss_x $vss_y
 hrun [expr {$vss_x - 0.16}] [expr {$bank_left + 0.16}] $vss_y
 via1 $bank_left $vss_y
+
+# output stages between CQB and MI2N: ME, MA and MB upwards, each in its own
+# ring. Gates leave from the bottom contact, drains at the device centre.
+
+proc stage_device {cell name x y w l gate_off gate_net drain_net} {
+    global bus bus_points
+    lassign [half_size $cell] hx hy
+    place $cell $name $x $y
+    set sd [expr {$l / 2.0 + 0.145}]
+    rect li [expr {$x - $hx}] [expr {$y - 0.1}] [expr {$x - $sd + 0.045}] [expr {$y + 0.1}]
+    set gy [expr {$y - $gate_off}]
+    set ty [expr {$gy - 0.7}]
+    via1 $x $gy
+    vrun $x $ty $gy
+    hrun [expr {$x - 0.14}] [expr {$bus($gate_net) + 0.16}] $ty
+    via1 $bus($gate_net) $ty
+    dict lappend bus_points $gate_net $ty
+    via1 [expr {$x + $sd}] $y v
+    hrun [expr {$x + $sd - 0.13}] [expr {$bus($drain_net) + 0.16}] $y
+    via1 $bus($drain_net) $y
+    dict lappend bus_points $drain_net $y
+    return [list $hx $hy]
+}
+
+set stage_x $mi2n_x
+set me_y [expr {$pmos_top + 15.0}]
+set ma_y [expr {$me_y + 11.0}]
+set mb_y [expr {$ma_y + 7.0}]
+lassign [stage_device $me_cell ME $stage_x $me_y $me_w $me_l [expr {$me_w / 2.0 + 0.275}] DE QB] me_hx me_hy
+lassign [stage_device $ma_cell MA $stage_x $ma_y $ma_w $ma_l [expr {$ma_w / 2.0 + 0.275}] QA QN] ma_hx ma_hy
+lassign [stage_device $mb_cell MB $stage_x $mb_y $mb_w $mb_l [expr {$mb_w / 2.0 + 0.32}] QN QB] mb_hx mb_hy
+
+# NMOS rings to the VSS side of the bank, the PMOS ring to the VDD side of the array
+foreach y [list [expr {$me_y + $me_hy}] [expr {$ma_y + $ma_hy}]] hx [list $me_hx $ma_hx] {
+    set x [expr {$stage_x + $hx}]
+    li_via $x $y
+    hrun [expr {$x - 0.16}] [expr {$bank_left + 0.16}] $y
+    via1 $bank_left $y
+}
+set x [expr {$stage_x - $mb_hx}]
+set y [expr {$mb_y + $mb_hy}]
+li_via $x $y
+hrun [expr {$array_x - 0.16}] [expr {$x + 0.16}] $y
+via1 $array_x $y
 
 # MIM capacitor CQB from VDD to QB. The via stack of the top plate keeps its
 # metal3 1.5 um from the bottom plate (capm.11).
