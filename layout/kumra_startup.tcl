@@ -5,9 +5,9 @@ set nu_w 1
 set nu_l 8
 
 # unit counts, gate net and drain net
-set vg_units {{MTS VG TS 12} {MSP VG SG 16} {MKE VG DE 2} {MPL VG QN 2}}
+set vg_units {{MTS VG TS 14} {MPL VG QN 2} {MSP VG SG 16} {MKE VG DE 1}}
 set dg_units {{MPG DG DG 8} {MPO DG QA 8}}
-set pair_units {{MPB VB DB 9} {MPE VE DE 4}}
+set pair_units {{MPB VB DB 9} {MPE VE DE 5}}
 set nmos_units {{MNB DB DB 4} {MNG DB DG 4} {MNE DE DE 4} {MNF DE QA 4}}
 set pmos_cols 4
 set nmos_cols 2
@@ -207,10 +207,14 @@ proc plan {units cols} {
 # runs west to its bus at the left edge, any other east into the channel.
 
 set left_nets {VG VB VE}
+
+# QA runs on metal3, tracks and bus, where it couples least to the gates
+# and tracks below it; its capacitance sets the re-arm time
+set upper_nets {QA}
 set bus_points [dict create]
 
 proc array_rows {rows x0 y0 hx hy cell gate_y tag} {
-    global left_nets left_bus bus bus_points first_track
+    global left_nets left_bus bus bus_points first_track upper_nets
     set pitch_x [expr {2 * $hx}]
     set pitch_y [expr {2 * $hy}]
     set sd [expr {$hx - 0.57}]
@@ -253,6 +257,7 @@ proc array_rows {rows x0 y0 hx hy cell gate_y tag} {
                 } else {
                     set dy $drain_track($drain)
                     via1 [expr {$xc + $sd}] $dy v
+                    if {[lsearch $upper_nets $drain] >= 0} { via2 [expr {$xc + $sd}] $dy v }
                     lappend xs($dy) [expr {$xc + $sd}]
                     set track_net($dy) $drain
                 }
@@ -273,8 +278,12 @@ proc array_rows {rows x0 y0 hx hy cell gate_y tag} {
                 via1 $left_bus($net) $y
                 dict lappend bus_points $net $y
             } else {
-                hrun $lo [expr {$bus($net) + 0.16}] $y
-                via1 $bus($net) $y
+                if {[lsearch $upper_nets $net] >= 0} {
+                    run3 [expr {$lo + 0.16}] $y $bus($net) $y
+                } else {
+                    hrun $lo [expr {$bus($net) + 0.16}] $y
+                    via1 $bus($net) $y
+                }
                 dict lappend bus_points $net $y
             }
         }
@@ -483,7 +492,7 @@ via1 $bank_left $vss_y
 # ring. Gates leave from the bottom contact, drains at the device centre.
 
 proc stage_device {cell name x y w l gate_off gate_net drain_net} {
-    global bus bus_points
+    global bus bus_points upper_nets
     lassign [half_size $cell] hx hy
     place $cell $name $x $y
     set sd [expr {$l / 2.0 + 0.145}]
@@ -491,9 +500,15 @@ proc stage_device {cell name x y w l gate_off gate_net drain_net} {
     set gy [expr {$y - $gate_off}]
     set ty [expr {$gy - 0.7}]
     via1 $x $gy
-    vrun $x $ty $gy
-    hrun [expr {$x - 0.14}] [expr {$bus($gate_net) + 0.16}] $ty
-    via1 $bus($gate_net) $ty
+    if {[lsearch $upper_nets $gate_net] >= 0} {
+        via2 $x $gy v
+        run3 $x $ty $x $gy
+        run3 $x $ty $bus($gate_net) $ty
+    } else {
+        vrun $x $ty $gy
+        hrun [expr {$x - 0.14}] [expr {$bus($gate_net) + 0.16}] $ty
+        via1 $bus($gate_net) $ty
+    }
     dict lappend bus_points $gate_net $ty
     via1 [expr {$x + $sd}] $y v
     hrun [expr {$x + $sd - 0.13}] [expr {$bus($drain_net) + 0.16}] $y
@@ -549,8 +564,13 @@ dict lappend bus_points QB $cqb_y
 
 foreach net $bus_nets {
     set ys [dict get $bus_points $net]
-    rect m1 [expr {$bus($net) - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] \
-        [expr {$bus($net) + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
+    set lo [tcl::mathfunc::min {*}$ys]
+    set hi [tcl::mathfunc::max {*}$ys]
+    if {[lsearch $upper_nets $net] >= 0} {
+        run3 $bus($net) $lo $bus($net) $hi
+    } else {
+        rect m1 [expr {$bus($net) - 0.15}] [expr {$lo - 0.16}] [expr {$bus($net) + 0.15}] [expr {$hi + 0.16}]
+    }
 }
 
 # write out

@@ -12,16 +12,16 @@ C {iopin.sym} -100 -260 0 1 {name=p5 lab=VB}
 C {iopin.sym} -100 -80 0 1 {name=p6 lab=VE}
 N -100 -600 3020 -600 {}
 N -100 280 3020 280 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -480 0 0 {name=MTS[11:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -480 0 0 {name=MTS[13:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 580 -510 580 -600 {}
 N 580 -480 580 -510 {}
-T {tail, 12 core units,
+T {tail, 14 core units,
 follows the core current} 610 -530 0 0 0.2 0.2 {}
 N -100 -560 1060 -560 {}
 N 520 -560 520 -480 {}
 N 520 -480 540 -480 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 -260 0 0 {name=MPB[8:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -260 0 0 {name=MPE[3:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -260 0 0 {name=MPE[4:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 440 -260 440 -290 {}
 N 440 -290 440 -360 {}
 N 440 -360 820 -360 {}
@@ -33,19 +33,19 @@ N -100 -260 400 -260 {}
 N -100 -80 740 -80 {}
 N 740 -80 740 -260 {}
 N 740 -260 780 -260 {}
-T {9:4 pair, the VB side
+T {9:5 pair, the VB side
 carries more below about
 25 mV of R1 drop} 250 -340 0 0 0.2 0.2 {}
 T {core units,
 n-wells on TS} 860 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -480 0 0 {name=MKE[1:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -480 0 0 {name=MKE L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1020 -510 1020 -600 {}
 N 1020 -480 1020 -510 {}
 N 960 -560 960 -480 {}
 N 960 -480 980 -480 {}
 N 1020 -450 1020 -140 {}
 N 1020 -140 820 -140 {}
-T {2 core units into DE hold QA low
+T {one core unit into DE holds QA low
 while the tail is starved below
 the supply range} 620 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 160 0 1 {name=MNB[3:0] L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
