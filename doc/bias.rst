@@ -94,48 +94,75 @@ Start-up
 kumra_startup holds the start-up device MSU (sky130_fd_pr__pfet_01v8,
 W = 0.42 um, L = 8 um), which pulls VX up through RSU while its gate SG is
 low. SG is the diode node of MSR, a device of MSU's size, whose current is
-drawn through RSG while the comparator asks for a start, so MSU copies it.
-RSU (27 res_high_po_0p35 segments, about 3 MOhm) holds the start-up current
-near 0.5 uA at every corner and supply. When the comparator releases, 16
-core units (MSP[15:0]) lift SG to VDD over a few microseconds, so the OTA
-takes over while the start-up current fades. In operation SG sits within a
-few tens of microvolts of VDD, and MSU is at VSG = 0 like its replica MRX in
-kumra_leak.
+drawn through MI2N and RSG while QB is high, so MSU copies it. RSU
+(27 res_high_po_0p35 segments, about 3 MOhm) holds the start-up current
+near 0.5 uA at every corner and supply. When QB falls, 16 core units
+(MSP[15:0]) lift SG to VDD over a few microseconds, so the OTA takes over
+while the start-up current fades. In operation SG sits within a few tens of
+microvolts of VDD, and MSU is at VSG = 0 like its replica MRX in kumra_leak.
 
 The release is decided by a comparator on the drop across R1. In operation
 this drop is the PTAT voltage, 45 mV at -20 C to 71 mV at 125 C. In the
 loop's dead zone the bipolars carry almost no current and the drop is near
-zero. Eight core units (MTS[7:0]) feed a pair of core units, eight on VB
-(MPB[7:0]) and five on VE (MPE[4:0]), with their n-wells on the common
+zero. A tail of 14 core units (MTS[13:0]) feeds a pair of core units, nine
+on VB (MPB[8:0]) and five on VE (MPE[4:0]), with their n-wells on the common
 source. Each side's current is mirrored by four NMOS units of
-W = 1 um, L = 8 um. The VE-side share (MNE, MNF) sinks from the output node
-QB, and the VB-side share (MNB, MNG) is turned up to VDD by eight core units
-a side (MPG, MPO) and sources into QB. QB is high, and the start-up on,
-while the VB side carries more. The shares balance at a drop of
-n Vt ln(8/5), 25.5 mV at the slow corner and 31 mV at the skew corner. Two
-core units into each mirror input (MKB, MKE) keep the mirrors biased when
-the pair is steered hard to one side, so the comparator answers within
-about 20 us with the core held at a few nanoamperes.
+W = 1 um, L = 8 um. The VE-side share (MNE, MNF) sinks from the comparator
+output QA, and the VB-side share (MNB, MNG) is turned up to VDD by eight
+core units a side (MPG, MPO) and sources into QA. One more core unit (MKE)
+feeds the VE side alone. QA rises while the VB side carries more, which
+happens below a drop of about 25 mV at the slow corner and 30 to 34 mV at
+the others.
 
-Because the two shares are compared with each other, the tail current and
-the core current cancel, and the trip's spread comes from the pair and the
-three mirrors. Over 30 samples it is 4.2 mV sigma at the slow corner
-(17.9 to 38.3 mV) and 3.8 mV at the skew corner (24.1 to 42.3 mV).
+The comparator's currents follow the core current that it senses, so in the
+dead zone they fall to about a nanoampere in all. QA is therefore kept
+small: it carries no capacitor, and it is routed on metal3, tracks and
+bus, where it couples least to the gates and tracks below it (about 35 fF
+of wiring). A gain stage after it does the heavy work. QA drives MA
+(nfet_01v8, W = 1 um, L = 1 um) against two core units (MPL[1:0]), and the
+node between them, QN, drives MB (pfet_01v8, W = 1 um, L = 1 um), which
+pulls QB to VDD. QB is emptied by ME (nfet_01v8, W = 8 um, L = 1 um, gate on
+DE, 16 times the current of MNE) once the core runs and QA has fallen.
+MPL, MB and ME draw no current in operation, because QA then sits near VSS
+and QN at VDD.
 
-QB is coupled to VDD by CQB (MIM, 6 x 6 um) and by the drain junctions of
-MPO. A supply ramp
-from 0 V therefore carries QB up with it, and the start-up is on before any
-core current flows. In a dip the NMOS mirror holds QB near VSS while the
-supply falls, the junction of MNF clamps it, and on the return CQB carries
-it up to about 0.9 V with the supply, so the start-up fires again even
-while VG, risen with the supply, leaves the comparator's own bias nearly
-off. A dip that leaves the
-core running is decided by the comparator, as at power-up. A fast supply
-step leaves SG on VDD through MSP, so MSU stays off.
+MKE keeps QA low when the pair's tail is starved, as it is at the slow
+corner with the supply below its range, so the comparator does not drift
+towards a start during a shallow dip and fire the start-up on the return.
 
-The comparator and gate drive draw about 42 nA at the typical corner and
-37 to 48 nA at the other corners. Nothing else in the cell draws static
-current.
+Because the two shares are compared with each other, the tail and the core
+current cancel, and the trip's spread comes from the pair, the three
+mirrors and MKE. The table gives the trip over 30 mismatch samples, from the
+startup_dead bench with the drawn leaves extracted (signoff sim, default
+seed, 2026-12-23). A second draw of 30 samples (seed 5) gave a sigma of
+3.27 mV at the slow corner.
+
+==============  ================  =======
+Corner          Trip              Sigma
+==============  ================  =======
+slow            22.1 to 31.0 mV   2.41 mV
+skew            28.4 to 37.0 mV   2.23 mV
+fast_res_high   30.3 to 39.0 mV   2.24 mV
+==============  ================  =======
+
+The same bench takes the core current from 60 nA to 3 nA over 20 us and
+times MSU to half on from the start of that fall. Without mismatch this
+takes 24.1 us (tt), 26.7 us (slow), 25.2 us (fast), 27.4 us (skew) and
+32.4 us (fast_res_high), and over the 30 samples 23.2 to 28.8 us at the
+slow corner, 23.8 to 29.8 us at the skew corner and 29.2 to 34.7 us at
+fast_res_high. The comparator flips when the drop crosses its trip, so the
+samples with the lowest trip are the slowest.
+
+QB is coupled to VDD by CQB (MIM, 6 x 6 um). A supply ramp from 0 V carries
+QB up with it, and MB holds it there while QA is high, so the start-up is on
+before any core current flows. After a deep dip CQB carries QB up on the
+return while the core, and with it ME, is still starved, so the start-up
+fires again. A dip that leaves the core running is decided by the
+comparator, as at power-up. A fast supply step leaves SG on VDD through
+MSP, so MSU stays off.
+
+The start-up cell draws about 50 nA at the typical corner and 39 to 57 nA at
+the other corners. Nothing but the comparator draws static current.
 
 Operating point
 ~~~~~~~~~~~~~~~

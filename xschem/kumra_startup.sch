@@ -61,7 +61,7 @@ N 530 160 530 80 {}
 N 530 80 440 80 {}
 T {4 units a side, 32 um2,
 keep the trip sigma
-near 4 mV} 250 200 0 0 0.2 0.2 {}
+near 3 mV} 250 200 0 0 0.2 0.2 {}
 T {VB-side share,
 turned up to VDD} 650 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 160 0 1 {name=MNE[3:0] L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -101,12 +101,11 @@ N 2200 -290 2200 -600 {}
 N 2200 -230 2200 -100 {}
 N 1340 -100 1480 -100 {}
 C {lab_wire.sym} 1420 -100 0 0 {name=l5 lab=QA}
-T {6 x 6 um: QB rides up
-to about 0.9 V with the
-supply, so a ramp from 0
-or the return from a
-deep dip starts with
-MSU on} 2260 -260 0 0 0.2 0.2 {}
+T {6 x 6 um: carries QB
+up with the supply, so a
+ramp from 0 or the return
+from a deep dip starts
+with MSU on} 2260 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -480 0 0 {name=MSP[15:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 2420 -510 2420 -600 {}
 N 2420 -480 2420 -510 {}
@@ -173,7 +172,7 @@ N 1520 -100 1560 -100 {}
 C {lab_pin.sym} 1560 -100 0 1 {name=l17 lab=VSS}
 T {turns on a few hundred mV
 up, leaks little hot
-with QA at VSS} 1380 -30 0 0 0.2 0.2 {}
+with QA at VSS} 1550 -40 0 0 0.2 0.2 {}
 N 1520 -300 1680 -300 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=MB L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1720 -330 1720 -600 {}
@@ -187,9 +186,9 @@ C {lab_pin.sym} 1680 100 0 0 {name=l18 lab=DE}
 N 1720 130 1720 280 {}
 N 1720 100 1760 100 {}
 C {lab_pin.sym} 1760 100 0 1 {name=l19 lab=VSS}
-T {16 times MNE: empties QB in a
-few us on release, starved like
-the core after a dip, so the
-CQB kick holds} 1750 150 0 0 0.2 0.2 {}
+T {16 times MNE: empties QB
+within a few us once the core
+runs, starved like the core
+after a deep dip} 1750 150 0 0 0.2 0.2 {}
 N 1720 -100 2380 -100 {}
 C {lab_wire.sym} 2120 -100 0 0 {name=l20 lab=QB}
