@@ -8,7 +8,7 @@ if {$folder eq "" || $output eq "" || $run eq "" || ![string is integer -strict 
     exit 2
 }
 
-set corners {tt slow fast skew}
+set corners {tt slow fast skew fast_res_high}
 set records {}
 set lost {}
 foreach corner $corners {
