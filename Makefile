@@ -84,14 +84,14 @@ yield: netlists layout
 	signoff sim yield/yield.toml yield --corner tt,slow,fast,skew,fast_res_high --samples 200 --seed 1 -j $(JOBS) --out build/yield > build/yield.log 2>&1; status=$$?; \
 	tclsh tools/yield_record.tcl build/yield/spec doc/yield.rst "run of $$(date -u +%Y-%m-%d) at $$(git rev-parse --short HEAD)" $$(( $$(date +%s) - start )) $$status
 
-# datasheet curves at the five corners of the lock and a picture of the drawn block
+# datasheet curves at the five corners of the lock and a picture of the drawn macro
 curves: netlists layout
 	@rm -rf build/curves && mkdir -p build/curves
 	signoff sim doc/curves/curves.toml drift codes compliance psrr rail --corner tt,slow,fast,skew,fast_res_high --samples 0 -j $(JOBS) --out build/curves/main
 	signoff sim doc/curves/curves.toml startup --corner tt,slow,fast,skew,fast_res_high --samples 0 --at ramp=10u,1m -j $(JOBS) --out build/curves/startup
 	signoff sim doc/curves/curves.toml replicas --corner fast --samples 0 -j $(JOBS) --out build/curves/replicas
 	gnuplot -e "dir='build/curves'" doc/curves/curves.gp
-	$(PYTHON_EXE) doc/curves/layout.py build/layout/kumra_bias.gds doc/curves/layout.png
+	$(PYTHON_EXE) doc/curves/layout.py build/layout/kumra.gds doc/curves/layout.png
 	$(MAKE) -s doc/curves/kumra_core.png SCHEMATIC_AREA="1840 800 -420 -360 1440 440"
 	$(MAKE) -s doc/curves/kumra_ota.png SCHEMATIC_AREA="1640 700 -500 -300 1140 400"
 

@@ -8,7 +8,7 @@ and the replicas are described in Trim bank and leakage compensation.
 Core
 ----
 
-kumra_core is a current-mode (Banba) bandgap. Two branches of 54 PMOS units
+kumra_core is a current-mode (Banba) bandgap. Two branches of 48 PMOS units
 (MP1, MP2) on the gate line VG feed VA and VB. VA carries Q1, one
 pnp_05v5_W3p40L3p40, and VB carries R1 in series with Q2, eight separate
 instances of the same device. R2A and R2B take the CTAT part from VA and VB
@@ -22,8 +22,8 @@ near the 16.7 that cancels the resistor's own +514 ppm/K.
 The OTA cannot hold VG itself, because a PMOS-input five-transistor OTA
 cannot drive its output above its tail. It drives VX instead, the gate of the
 level shift MNLS, and MNLS sinks the current of the diode MPD, which sets VG.
-MNLS runs at three times the OTA load current at three times its width, so VX
-sits at one load VGS at every corner. MNLS inverts, so VA is the OTA's
+MNLS runs at about 2.3 times the OTA load current at 2.4 times its width, so
+VX sits at one load VGS at every corner. MNLS inverts, so VA is the OTA's
 non-inverting input.
 
 Two MIM capacitors set the core's supply rejection. Supply ripple reaches VA
@@ -63,7 +63,7 @@ OTA
 kumra_ota is a five-transistor OTA. The pfet_01v8_lvt pair is W = 100 um,
 L = 0.35 um in 20 fingers (35 um2 a side), with its n-well on VDD. The load
 is nfet_01v8_lvt, W = 45 um, L = 1.15 um (W/L 39, 52 um2). The tail is 28
-core units (51 nA at the typical corner). The output drives VX, where eight
+core units (58 nA at the typical corner). The output drives VX, where eight
 cap_mim_m3_1 units of 25 um x 25 um (about 10 pF in all) set the dominant
 pole through RZ, six res_high_po_0p35 segments of L = 55 um (about
 0.33 MOhm) in series.
@@ -73,7 +73,7 @@ one pair VSG above VA, and VA falls to about 0.40 V at 125 C, while the
 pair's drains sit one load VGS above VSS. A wide pair in deep weak inversion
 has a negative VSG when hot, so the pair is kept at W/L 286 and the load is
 a low-threshold device at about 0.4 nA per square. MNLS in kumra_core runs
-at nearly the same density (W/L 94 at 60 nA), so VX sits at one load VGS as
+at nearly the same density (W/L 94 at 67 nA), so VX sits at one load VGS as
 well and both pair devices see the same drain voltage.
 
 The VG node carries the gates of about 250 units and has only the gm of
@@ -167,30 +167,32 @@ the other corners. Nothing but the comparator draws static current.
 Operating point
 ~~~~~~~~~~~~~~~
 
-Whole macro at code 16 on the schematic netlists, the last microsecond of a
-150 us run from a 10 us supply ramp (signoff sim, 2026-12-23).
+Whole macro at code 16 with every leaf extracted, the last 10 us of a
+150 us run from a 10 us supply ramp (signoff sim of the func deck with more
+probes, 2026-12-23, at 8cd5d30).
 
-====================  ==========  ===========  ===========  ===========
-Node                  tt, 27 C,   ss, -20 C,   ff, 125 C,   fs, 125 C,
-                      1.8 V       1.62 V       1.98 V       1.62 V
-====================  ==========  ===========  ===========  ===========
-VA                    0.606 V     0.704 V      0.394 V      0.397 V
-VA - VB               -0.64 mV    -0.26 mV     -2.90 mV     -3.40 mV
-VB - VE (R1 drop)     55.4 mV     46.6 mV      75.3 mV      75.9 mV
-VX                    0.235 V     0.316 V      0.091 V      0.148 V
-VG                    1.004 V     0.717 V      1.379 V      1.050 V
-OTA tail              0.777 V     1.022 V      0.344 V      0.272 V
-pair VSD, smallest    532 mV      701 mV       234 mV       110 mV
-SG                    1.800 V     1.620 V      1.980 V      1.620 V
-====================  ==========  ===========  ===========  ===========
+====================  ========  ========  ========  ========  =============
+Node                  tt        slow      fast      skew      fast_res_high
+====================  ========  ========  ========  ========  =============
+VA                    0.606 V   0.704 V   0.394 V   0.397 V   0.396 V
+VA - VB               -0.64 mV  -0.26 mV  -2.85 mV  -3.49 mV  -3.26 mV
+VB - VE (R1 drop)     55.3 mV   46.6 mV   75.3 mV   76.0 mV   75.8 mV
+VX                    0.239 V   0.319 V   0.096 V   0.154 V   0.083 V
+VG                    0.997 V   0.711 V   1.372 V   1.042 V   1.390 V
+OTA tail              0.781 V   1.028 V   0.347 V   0.274 V   0.337 V
+pair VSD, smallest    531 mV    703 mV    232 mV    106 mV    234 mV
+SG                    1.800 V   1.620 V   1.980 V   1.620 V   1.980 V
+====================  ========  ========  ========  ========  =============
 
 At 125 C the loop gain falls to 18 to 21 dB, and VA - VB grows to about
-3 mV at the fast and skew corners. The drift after trim still stays within
-+1.9 % and -1.2 % at the four corners and three supplies.
+3 mV at the three hot corners. The drift after trim still stays within the
+specification's 5 % at every corner and supply (Kumra datasheet, Electrical
+characteristics).
 
 Results
 ~~~~~~~
 
 The signed-off figures of the bias generator (phase margin, start-up time,
 brown-out recovery, start-up drive in the dead zone, supply current) are in
-the README's results table, with the run that made them.
+the Kumra datasheet, Electrical characteristics, with the run that made
+them.

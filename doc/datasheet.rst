@@ -181,22 +181,34 @@ Behavioural model
 model/kumra.va is a static Verilog-A module, compiled by ``make model`` with
 OpenVAF, with the macro's pins. Each output sinks
 
-    I = gain_k (I_PTAT + I_CTAT) (base + code) / (base + 16)
-        (1 + ksup (VDD - 1.8 V)) (1 + kout (V_OUT - vout_ref))
+    I = gain_k [ (I_PTAT + I_CTAT) S + L ] (1 + ksup (VDD - 1.8 V))
+        (1 + kout (V_OUT - vout_ref))
 
     I_PTAT = iptat (1 + kptat dT) / rho,  I_CTAT = ictat (1 - kvbe dT) / rho,
     rho = 1 + tcr1 dT + tcr2 dT^2,  dT = T - 27 C
 
-where the code is read from the TRIM pins against half the supply. The model
-bench (benches/model.tcl) fits the parameters at each corner from block runs
-of the macro with its drawn leaves extracted: OUT0 to OUT3, VA and the drop
-across R1 at -20, 0, 27, 60, 90 and 125 C; codes 8, 16 and 24; 1.62 and
-1.98 V; and OUT0 lowered by 0.4 V. The PTAT share at 27 C comes from the
-drop across R1 against VA and the ratio of R2 to R1 (134 to 8 segments),
-kptat and kvbe are the relative slopes of that drop and of VA, and tcr1 and
-tcr2 take what the resistors, mirrors and leakage leave. The bench then
-compares the model with the transistors at -10, 15, 40, 75, 100 and 115 C,
-none of them used by the fit, at code 16 and the corner's supply.
+    S = (base + code u) / (base + 16 u),  u = 1 + ksw dT
+
+    L = J(T) [ leak_on (code - 16) + leak_off (off - 4) ],
+    J(T) = (T / T_L)^3 exp(Eg / k (1 / T_L - 1 / T)),  T_L = 125 C, Eg = 1.12 eV
+
+where the code is read from the TRIM pins against half the supply and off is
+the number of low bits, whose switches are off. S is the trim bank's scale,
+in which each switched unit carries u of a base unit, and L the junction
+leakage that the code adds to IOUT against code 16, per switched unit and
+per off switch, with the temperature shape of a junction's saturation
+current. The model bench (benches/model.tcl) fits the parameters at each
+corner from block runs of the macro with every leaf extracted: OUT0 to OUT3,
+VA and the drop across R1 at -20, 0, 27, 60, 90 and 125 C at code 16; the
+mean output at codes 0 and 31 at the same temperatures; codes 8, 16 and 24;
+1.62 and 1.98 V; and OUT0 lowered by 0.4 V. The PTAT share at 27 C comes
+from the drop across R1 against VA and the ratio of R2 to R1 (134 to 8
+segments), kptat and kvbe are the relative slopes of that drop and of VA,
+and tcr1 and tcr2 take what the resistors, mirrors and leakage leave at
+code 16. ksw, leak_on and leak_off are a least-squares fit of the ratio of
+codes 0 and 31 to code 16 over temperature. The bench then compares the
+model with the transistors at -10, 15, 40, 75, 100 and 115 C, none of them
+used by the fit, at codes 0, 16 and 31 and the corner's supply.
 
 =========  ========  ========  ========  ========  ========  ========  ========  ========  =========
 Corner     iptat     ictat     kptat     kvbe      tcr1      tcr2      base      ksup      kout

@@ -295,3 +295,92 @@ gave 34.0 us. The last doubles the output-to-output sigma against the 0.3 %
 that the plan's after-trim budget holds, so it was not taken. The locked
 start-up limit of 100 us holds at every crossing, and the row stays in
 signoff/pending with its best figure.
+
+Trim range short at fast transistors with high resistors
+--------------------------------------------------------
+
+At ff with resistors and capacitors high, trimmed at 27 C and 1.8 V, two of
+30 samples kept only 0.79 and 0.90 LSB between 100 nA and code 31. With B
+base units the range with one LSB to spare covers code-16 currents in a
+ratio of (B + 30) / (B + 1), 1.74 at 38 units, while the resistor corners
+alone put the code-16 current at 0.85 to 1.21 of its typical value and
+mismatch adds a sigma of about 3.7 %. The base segment is now 33 units and
+each core branch 48 units instead of 54, so every unit copied from VG
+carries 12.5 % more and code 16 (49 units) sits at 103.6 nA at the typical
+corner. The resistors are unchanged. Over 30 samples the narrow margin is
+at least 4.96 LSB at fast_res_high and 3.08 LSB at ss with resistors low,
+3.05 and 1.57 LSB at 3 sigma (signoff sim of the trim bench, extracted).
+Two other points were run. 35 base units on branches of 50 left 0.54 and
+0.50 LSB at 3 sigma and one sample at 0.85 LSB, because the range narrows as
+the base grows. 34 on 50 left 1.04 LSB at fast_res_high on the schematic.
+Fewer base units lower the output mirror's precharge stop margin at code 0
+(Output mirror, Gate line precharge).
+
+Start-up comparator slow to re-arm
+----------------------------------
+
+The comparator re-armed 70 to 104 us after the start of a fall of the core
+current into its dead zone at four corners, 173 us at fast_res_high and up
+to 177 us with mismatch. Its bias comes from core units on VG and collapses
+with the core current that it senses, and its output node QB carried CQB
+(6 x 6 um), so a few hundred picoamperes had to charge about 70 fF. A floor
+current that does not follow the core would need hundreds of megaohms per
+nanoampere. The comparator now drives a small node QA with no capacitor,
+routed on metal3, and a gain stage (MA, MPL, MB) charges QB and CQB from
+VDD, while ME empties QB from DE once the core runs. Four steps were run.
+The first two-stage circuit kept the old bleed units and gave a trip sigma
+of 4.81 mV at the slow corner, over the 4.8 mV row, because the bleed units
+enter every mirror ratio and the pair's slope is about 53 mV for each
+factor of e. With one bleed unit on DE only, the extracted cell re-armed in
+34 to 45 us against 22 to 31 us on the schematic, because QA carried 47 fF
+of wiring, 19 fF of it to the DG tracks. With the tracks moved and a tail of
+12 units the sample with the lowest trip (11.4 mV) took 48.1 us. The cell as
+built has a tail of 14 units, a 9:5 pair and QA on metal3 (35 fF), and
+re-arms in 24.1 to 32.4 us at the five corners and at most 34.7 us over 30
+samples each at slow, skew and fast_res_high, with a trip sigma of 2.41 mV
+(signoff sim of the startup_dead bench, extracted).
+
+Brown-out margin at fast_res_high
+---------------------------------
+
+With the faster comparator, ME pulls QB down after a dip while the core is
+only partly running, so at fast_res_high after the dip to 0.6 V the start-up
+does not fire and the loop recovers by itself in 97.4 us (31.9 us with the
+earlier comparator), inside the 100 us row. Four remedies were run. A
+weaker ME left fast_res_high unchanged and raised the slow start-up to 77 to
+84 us. A CQB of 8 to 12 um changed nothing. A separate kick node, or a
+capacitor from QN to VSS, was worse. A 2 x 2 um MIM from VDD to QA gave
+42.9 us at fast_res_high but raised the slow start-up to 75.8 us, over the
+project's 75 us. The cell is left as built, with the brown-out rows met.
+
+kumra_bias open on VG after the start-up array changed
+------------------------------------------------------
+
+The start-up cell's shorter pair array moved its VG pin off the height where
+kumra_bias joins it, and LVS of kumra_bias found four gates unconnected. The
+VG array is held at its old height, so every pin of the leaf stays where the
+top meets it.
+
+Output mirror guard rings out of step
+-------------------------------------
+
+MFL's guard ring shared a side with the first MPQ unit's ring, but the two
+rings have different heights, so the generator's contacts along that side
+were out of step (licon.2 in both decks). A 0.6 um gap with separate VDD
+contact strips fixed it, and one n-well rectangle over both devices closed
+the 0.07 um gap that the separation left between their wells (nwell.2a).
+With the planted half-width fault the band's NMOS rings lost their tie to
+VSS, because they were tied through the array's top ring, which is missing
+over the narrower output columns. MFQ and MDQ are now tied to the west VSS
+riser and MCB to MRQ's ring.
+
+Macro routes on the trim pins' pitch
+------------------------------------
+
+The trim bank's TRIM pins are metal2 stubs at 0.4 um pitch, the minimum for
+0.26 um wires, so no via2 fits on them. A first macro script stepped up on
+each stub and failed metal2 spacing, and its small via3 cuts left TRIM0 to
+TRIM4 unconnected (LVS). The macro now steps each stub down on metal2 to its
+own height, fans out, and rises on metal3 and metal4 through the common
+via3 of the layout helpers. IOUT leaves upward on a metal2 stub clear of the
+trim bank's via1 landing before its via2.

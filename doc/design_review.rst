@@ -1,7 +1,9 @@
 Design review of the plan
 =========================
 
-The plan was reviewed twice before the circuit was built. The first review
+The plan was reviewed twice before the circuit was built, the first circuit
+and the drawn core were each reviewed after they landed, and the plan for the
+whole macro was read before it was drawn. The first review
 worked its cases by hand from the kit's model cards, the second by reading
 the plan and the specification, and neither ran a simulation. The project
 carries a fix for each finding, and the last column names the bench and row
@@ -276,3 +278,103 @@ as built and a row or run that covers it.
        netlists are unchanged.
      - the datasheet's schematic figure of the core and OTA, and LVS of
        kumra_bias against the netlists of the redrawn leaves
+
+Review of the drawn core
+------------------------
+
+The drawn core was run outside CI on its extracted leaves (supply events,
+ripple, the loop at the crossings, the trim procedure at the resistor
+crossings with samples, drift at codes 0 and 31, temperatures from -40 to
+175 C), and its netlists, scripts, benches, model and documents were read
+again. Each finding has a fix in the macro as built and a row or run that
+covers it. The serious ones are covered by rows that run in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ff with resistors high, 2 of 30 samples keep 0.79 and 0.90 LSB
+       between 100 nA and code 31, because the range of 38 base units
+       spans code-16 currents in a ratio of only 1.74.
+     - serious
+     - 33 base units on core branches of 48 units, so every unit copied
+       from VG carries 12.5 % more and code 16 sits at 103.6 nA at tt. The
+       narrow margin keeps 3.05 LSB at 3 sigma at fast_res_high and
+       1.57 LSB at ss with resistors low.
+     - the fifth corner fast_res_high in the lock; trim_range_low,
+       trim_range_high, trim_accuracy_low, trim_accuracy_high (30 samples
+       at tt) and the project's trim_*_corners rows (30 samples at the
+       other four corners); the crossings record (ss with resistors low,
+       sf and fs); the yield record over the five corners
+   * - D2
+     - The code enters the model only as a factor on the whole current,
+       which cancels from each code's own drift, so the model's drift over
+       every code cannot see the code, and no transistor run covers codes
+       0 and 31 over temperature.
+     - serious
+     - The drift bench sweeps codes 0 and 31 after the trimmed code in the
+       same session. The model carries a temperature coefficient of the
+       switched units against the base units and junction leakage per
+       switched unit and per off switch, fitted from block runs at codes 0
+       and 31, and is compared with the transistors at codes 0, 16 and 31.
+     - drift_code0_high, drift_code0_low, drift_code31_high,
+       drift_code31_low at every corner and supply; model_agreement (worst
+       of the three codes); model_drift_high, model_drift_low
+   * - D3
+     - The start-up comparator re-arms 52 to 157 us after the core reaches
+       its dead zone, because its bias collapses with the core current and
+       its output node carries CQB.
+     - serious
+     - The comparator drives a small node QA with no capacitor, and a gain
+       stage charges QB and CQB from VDD and empties QB once the core runs.
+       It re-arms in at most 34.7 us from the start of the fall.
+     - startup_rearm (every corner) and startup_rearm_mismatch (30 samples
+       at slow, skew and fast_res_high), at most 50 us; the crossings record
+   * - D4
+     - startup_mismatch and its final-current rows run at the 1 ms ramp,
+       where the outputs have settled before the supply reaches 1.62 V, so
+       they read 0 in every sample and cannot fail.
+     - serious
+     - startup_mismatch runs at the 10 us ramp, and its final-current rows
+       at both ramps.
+     - startup_mismatch, startup_mismatch_final_low,
+       startup_mismatch_final_high (10 samples at slow); startup_time_design
+       stays the project's 75 us target, pending at fast_res_high with its
+       figure
+   * - D5
+     - kumra_bias has its ports inside the block, so an integrator would
+       have to route into it.
+     - minor
+     - The output mirror is drawn, and the macro kumra places kumra_bias and
+       kumra_mirror with every pin on its edge and a LEF view written by
+       Magic.
+     - drc, lvs and lef of kumra_macro; macro_output_compliance on its flat
+       extraction; the project's LEF test of pin sides in make test
+   * - D6
+     - The datasheet's drift row gives the figure without mismatch.
+     - minor
+     - The datasheet states the drift with mismatch from the crossings
+       record beside the figure without it.
+     - the crossings record (drift with 20 samples at fast and skew)
+   * - D7
+     - Stale figures: the start-up replica's geometry, the mirror input
+       voltage and the comparator trip.
+     - minor
+     - Corrected from runs named beside them (Trim bank and leakage
+       compensation, Bias generator).
+     - the documents' named runs
+   * - D8
+     - The documents credit the leakage replicas with the trimmed current's
+       hold at 125 C, which the figures do not support.
+     - minor
+     - The replicas' contribution is stated as measured, with and without
+       them at 125 and 150 C at the fast corner, and the project's overview says what
+       they do and no more.
+     - the replicas bench of make curves (Trim bank and leakage
+       compensation, Leakage replicas in the macro)

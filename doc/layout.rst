@@ -1,50 +1,94 @@
 Layout
 ======
 
-kumra_bias is drawn in Magic from six short Tcl scripts in layout/, one per
-leaf and one for the top. Every device comes from the PDK's Magic device
-generators (sky130A.tcl). The scripts place the generated cells, add dummies,
-taps and guard rings, and join them with straight metal runs. ``make layout``
-writes CELL.mag and CELL.gds for every cell under build/layout. No GDS is
-committed. kumra_mirror stays a schematic with estimated wire loads.
+The macro kumra is drawn in Magic from eight short Tcl scripts in layout/,
+one for each of the six leaves, one for the bias generator kumra_bias and one
+for the macro, which places kumra_bias and kumra_mirror. The scripts share
+their small helpers (internal units, rectangles, placement, pins and vias)
+in layout/common.tcl. Every device comes from the PDK's Magic device
+generators (sky130A.tcl). The scripts place the generated cells, add
+dummies, taps and guard rings, and join them with straight metal runs.
+``make layout`` writes CELL.mag and CELL.gds for every cell under
+build/layout, and the macro's LEF view, kumra.lef, written by Magic. No GDS
+or LEF is committed.
 
 Floorplan
 ---------
 
-The core fills the left of the block. Its resistor bank takes two thirds of
-the core's width, the PMOS mirror array lies along the top edge to the right
-of the bank, and the bipolar array with MNLS above it forms a column at the
-core's right edge. The OTA sits in the free region under the PMOS array,
-between the bank and the bipolar column. The core's two ripple capacitors,
-CVA and CVE, lie over the right end of the resistor bank with their bottom
-plates on VSS and VDD, and reach the VA and VE trunks on metal3. The
-start-up cell stands to the
-right of the core at full height, and the trim bank with the leakage
-replicas forms one row above the start-up cell.
+The macro is 576.33 um wide and 145.30 um high. kumra_bias fills its west
+part, and kumra_mirror stands at its east edge with the bottoms aligned and
+a channel of 2.6 um between the two, which carries VDD down to the mirror
+and IIN and VG across to it.
+
+In kumra_bias the core fills the left of the block. Its resistor bank takes
+two thirds of the core's width, the PMOS mirror array lies along the top
+edge to the right of the bank, and the bipolar array with MNLS above it
+forms a column at the core's right edge. The OTA sits in the free region
+under the PMOS array, between the bank and the bipolar column. The core's
+two ripple capacitors, CVA and CVE, lie over the right end of the resistor
+bank with their bottom plates on VSS and VDD, and reach the VA and VE
+trunks on metal3. The start-up cell stands to the right of the core at full
+height, and the trim bank with the leakage replicas forms one row above the
+start-up cell.
 
 VDD and VSS run as metal1 and metal2 straps along the top and bottom of the
 core and of the start-up cell, joined in the gap between the two. The trim
 row takes VDD from the start-up cell's strap on metal1 in that gap and VSS
 from the start-up cell's bottom strap on a metal1 run down the block's right
-edge. Signals between the cells run on metal3, with VX on metal4 down the gap
-between the core and the start-up cell. The OTA's inputs reach the VA and VB
-trunks under the core's resistor bank, VB on metal3 over the VA trunk.
+edge. Signals between the leaves run on metal3, with VX on metal4 down the
+gap between the core and the start-up cell. The OTA's inputs reach the VA
+and VB trunks under the core's resistor bank, VB on metal3 over the VA
+trunk.
+
+At the macro level VSS joins the bias generator's bottom strap to the
+mirror's on metal1, and VDD comes down the channel on metal2 from the trim
+row's top strap to the mirror's top strap. IIN leaves the trim bank's output
+upward, runs east on metal3 over the replicas and down the channel. VG steps
+up to metal4 from the core's VG run under the trim row, east of VX's metal4
+column, crosses the TRIM columns, comes down the channel on metal3 and
+bridges IIN's run on metal4 into the mirror. The supplies and outputs carry
+under 1 uA, so the straps of 1 to 2 um are far wider than the current needs.
+
+======  =========  =========================  ====================================
+Pin     Layer      Edge                       Place
+======  =========  =========================  ====================================
+VDD     metal2     west                       core's top strap, y = 124.9 to 126.9
+VSS     metal2     west and south             core's bottom strap, from the origin
+TRIM0   metal4     north                      x = 424.8
+TRIM1   metal4     north                      x = 422.0
+TRIM2   metal4     north                      x = 418.8
+TRIM3   metal4     north                      x = 415.6
+TRIM4   metal4     north                      x = 412.8
+OUT0    metal2     east                       y = 92.27
+OUT1    metal2     east                       y = 70.70
+OUT2    metal2     east                       y = 27.56
+OUT3    metal2     east                       y = 5.99
+======  =========  =========================  ====================================
+
+The trim bank's TRIM pins are metal2 stubs at the 0.4 um minimum pitch, in
+the channel between the start-up cell and the trim row. Each steps down on
+metal2 to its own height, fans out to a pitch of about 3 um, rises on metal3
+across the trim row and leaves north on metal4 over VX's metal3 run.
 
 ==============  ===========  ===========  ===========
 Cell            Width (um)   Height (um)  Area (um2)
 ==============  ===========  ===========  ===========
 kumra_core      360.62       126.90       45,763
 kumra_ota       95.30        94.10        8,968
-kumra_startup   80.20        124.99       10,024
+kumra_startup   81.80        124.99       10,224
 kumra_trim      62.55        13.34        834
 kumra_leak      18.98        13.34        253
 kumra_bias      446.53       143.30       63,988
+kumra_mirror    127.20       109.30       13,903
+kumra           576.33       145.30       83,741
 ==============  ===========  ===========  ===========
 
-The OTA is placed inside the core's outline, so the areas of the leaves add up
-to more than the block. The block (0.064 mm2) exceeds the plan's 0.06 mm2 by about 7 %.
-Most of the excess is the start-up cell's resistor bank (33 segments), which
-the repaired start-up needs to limit its current.
+The OTA is placed inside the core's outline, so the areas of the leaves add
+up to more than the block. kumra_bias (0.064 mm2) exceeds the plan's
+0.06 mm2 by about 7 %, most of it the start-up cell's resistor bank. The
+mirror (0.0139 mm2) exceeds its 0.01 mm2 because each of its twenty fingers
+has its own guard ring, and the macro (0.0837 mm2) exceeds the plan's
+0.08 mm2 by about 5 %.
 
 Matching
 --------
@@ -61,9 +105,10 @@ Segments of a chain are joined at their ends in turn. The OTA's zero
 resistor and the start-up cell's two chains are drawn the same way, with
 dummies at both ends.
 
-Core mirror. The 140 units of MP1, MP2 and MPD form 7 rows of 20 with a
-dummy at each row end. The assignment is point-symmetric about the array's
-centre, so the three groups share one centroid.
+Core mirror. The 128 units of MP1, MP2 and MPD fill 7 rows of 19 slots with
+a dummy at each row end, and the five spare slots hold dummies placed
+point-symmetrically, one at the centre. The assignment is point-symmetric
+about the array's centre, so the three groups share one centroid.
 
 OTA. The input pair is one 44-finger device, 20 two-finger units in the
 order A B B A repeated, with two dummy fingers at each end, so M1 and M2 share
@@ -73,11 +118,21 @@ each side has five fingers. The compensation capacitor's eight 25 x 25 um
 units form a 3 x 3 array with one position left open for the pair and the
 load, because the PDK's deck forbids devices under a MIM.
 
-Trim bank. The 69 units form 7 rows of 12 fingers with a dummy at each row
-end. Units come in pairs that share a drain. The segments of 2, 4, 8 and 16
-units have their centroids at the centre of the array. The junctions on IOUT
-are about half of those that the schematic's default expressions assume
-(6.1 um2 and 56 um of perimeter against 11.6 um2 and 105 um).
+Trim bank. The 64 units and two dummy pairs (drain and source on VDD, at
+opposite corners) form 7 rows of 12 fingers with a dummy at each row end and
+a diffusion break in rows 2 and 4. Units come in pairs that share a drain.
+The segments of 2, 4, 8 and 16 units have their centroids at the centre of
+the array. The extracted junctions on IOUT (33 base units and five switch
+drains) are 5.5 um2 and 51 um of perimeter, about 55 % of what the
+schematic's default expressions assume (signoff extract of kumra_bias,
+2026-12-23).
+
+Output mirror. The twenty 20 x 20 um fingers of MIN and MOUT[3:0] form four
+rows of five with a dummy at each row end. MIN takes the centre column and
+every row holds one finger of each output, point-symmetric about the centre,
+so the five devices share one centroid and the outputs have equal second
+moments (Output mirror, Layout). The dummies are 4 um long to save 32 um of
+width.
 
 Replicas. kumra_leak abuts the east edge of kumra_trim. Each switch
 replica MR0 to MR4 is the same generated cell as its switch MS0 to MS4, in
@@ -92,22 +147,32 @@ beside their originals at the top level.
 Checks
 ------
 
-Each leaf and the top are checked by signoff. The configuration of kind
-models (signoff/kumra.toml) lists the five drawn leaves with their layouts,
-so it extracts each with Magic and simulates every row on the extracted
-leaves. It runs no DRC or LVS of its own; the leaves are checked inside the
-whole block. The configuration of kind analog (signoff/kumra_bias.toml)
-checks the whole block, DRC with the PDK's KLayout deck and Magic's rules and
-LVS against a schematic composed from the leaf netlists, and runs the start-up
-bench on its flat extraction. Its planted fault leaves out the via that joins
-the VE end of R1 to its trunk, which LVS must find.
+Every drawn cell is checked by signoff. The configuration of kind models
+(signoff/kumra.toml) lists the six drawn leaves with their layouts, so it
+extracts each with Magic and simulates every row on the extracted leaves.
+It runs no DRC or LVS of its own. The configuration kumra_bias (kind analog)
+checks the drawn bias generator, DRC with the PDK's KLayout deck and Magic's
+rules and LVS against a schematic composed from its leaf netlists, and runs
+the start-up bench on its flat extraction with the mirror's schematic as its
+load. Its planted fault leaves out the via that joins the VE end of R1 to
+its trunk. The configuration kumra_macro (kind analog) checks the drawn
+macro the same way, checks its LEF view against the layout, and runs the
+compliance bench on the flat extraction of the whole macro at the five
+corners and three temperatures. Its planted fault leaves out the via
+between OUT2's cascode drain and its run to the pin. signoff does not check
+where pins lie, so the project's test of the LEF (tests/test_macro_pins.tcl,
+in ``make test``) fails when a pin does not touch the macro's boundary or
+lies on another side than the table above gives.
 
-The top's own wires are not extracted in the models configuration. They keep
-loads in kumra_bias.spice, taken from the drawn top as the capacitance of
-each net in ``signoff extract`` of kumra_bias less that of the same net in
-the leaves' own extractions (2026-12-23): VX 26 fF, VG 16 fF, VB 6 fF, VE
-5 fF and VA 1 fF, rounded up in the netlist. IOUT and the SEG nodes join by
-abutment and add nothing.
+The wires of kumra_bias and of the macro between their cells are not
+extracted in the models configuration, which simulates the leaves. They keep
+loads in kumra_bias.spice and kumra.spice, taken as the capacitance of each
+net in ``signoff extract`` of the drawn block less that of the same net in
+its cells' own extractions (2026-12-23, at 8cd5d30). In kumra_bias these are
+VX 26 fF, VG 16 fF, VB 6 fF, VE 5 fF and VA 1 fF, and in the macro VG 11 fF
+and IIN 9 fF, rounded up in the netlists. IOUT and the SEG nodes join by
+abutment, and the outputs leave at the mirror's own pins, so they add
+nothing.
 
 Schematic against extracted
 ---------------------------

@@ -28,7 +28,7 @@ the line ended well short of its final level at -20 C and far above it at
 
 The cascode gate line CASC is set by a bias leg of eight core mirror units
 (MPB[7:0], the sky130_fd_pr__pfet_01v8 W = 1 um, L = 4 um unit on VG, about
-1.85 nA each) into a stack of five long narrow NMOS devices (MCB[4:0]). The
+2.08 nA each at the typical corner) into a stack of five long narrow NMOS devices (MCB[4:0]). The
 stack runs at a much higher current density than the cascodes, so the mirror
 drains sit near 0.13 V, enough to keep the mirror devices saturated while the
 outputs hold down to 0.3 V. The cascodes are kept small (W = 4 um,
@@ -49,13 +49,23 @@ about -0.3 V. MFL, a short PMOS with its gate on VSS, limits the precharge
 to a few microamperes, because the reference follows VG and would otherwise
 flood the line while the start-up overdrives the core.
 
-The precharge stops 0.52 n Vt below the final line level at code 16. At
-code 0 the trim current is 38/54 of that and the stop is 0.17 n Vt below
-the final level, and at code 31 it is 0.77 n Vt below. It must stay below at
-every code and in every mismatch sample, because a stop above the final
-level would hold the line there. From the stop, the trim current finishes
-the approach in about 3.5 time constants. The precharge draws the six
-reference units (about 11 nA) in operation, through MRQ. The junction of
+From the device ratios, the precharge stops about 0.42 n Vt below the final
+line level at code 16 and 0.69 n Vt below at code 31. At code 0 the trim
+current is 33/49 of code 16 and the stop lies close under the final level.
+It must stay below at every code and in every mismatch sample, because a
+stop above the final level would hold the line there and add to every
+output. A run that drew a staircase of 1 nA steps out of the gate line at
+code 0 and found where OUT0 stops following it by more than 1 % put the stop
+10.7 % below the final line current at the typical corner and 6.1 % below at
+fast_res_high. Over 30 samples at fast_res_high the mean is 6.5 % and the
+sigma 1.8 %, and in one sample the stop lies within the first step, less
+than 1.6 % below (extracted leaves, 2026-12-23). Code 0 is the thinnest
+margin of the cell. Five reference units instead of six would give about
+20 %, at the cost of a longer final approach, which the start-up time at
+fast_res_high cannot spare (Design failures, Start-up time at the hot
+crossings), so the six units are kept. From the stop, the trim current
+finishes the approach in about 3.5 time constants. The precharge draws the
+six reference units (about 12.5 nA) in operation, through MRQ. The junction of
 MFQ on IIN is the precharge's only leak into the line. MFQ has two fingers
 with IIN on the shared diffusion, and at 125 C the outputs sit 0.05 % below
 their value without the precharge.
@@ -72,7 +82,7 @@ Port      Direction  Function
 VDD       supply     bias leg units
 VSS       supply     mirror sources and substrate
 VG        input      gate of the core mirror, biases the cascode leg
-IIN       input      trim bank current, about 100 nA (79 to 138 nA)
+IIN       input      trim bank current, about 100 nA (60 to 163 nA)
 OUT0      output     sink, copy of IIN
 OUT1      output     sink, copy of IIN
 OUT2      output     sink, copy of IIN
@@ -101,17 +111,17 @@ MFL            pfet_01v8           0.42 / 1 / 1      precharge current limit
 Operating point
 ---------------
 
-Whole macro at code 16, OUT0 loaded by the front-end device and OUT1 to OUT3
-held at 0.9 V, from an operating point run on the schematic outside CI.
+Whole macro at code 16 with every leaf extracted and each output loaded by
+its front-end device, the last 10 us of a 150 us run (signoff sim of the
+func deck with more probes, 2026-12-23, at 8cd5d30).
 
-=====================  ============  ==============  ===============
-Node                   tt, 27 C      ss, 1.62 V,     ff, 1.98 V,
-                       1.8 V         -20 C           125 C
-=====================  ============  ==============  ===============
-IIN and gate line      0.436 V       0.495 V         0.330 V
-cascode gate (CASC)    0.652 V       0.700 V         0.588 V
-input drain (NIN)      0.134 V       0.128 V         0.161 V
-=====================  ============  ==============  ===============
+=====================  ========  ========  ========  ========  =============
+Node                   tt        slow      fast      skew      fast_res_high
+=====================  ========  ========  ========  ========  =============
+IIN and gate line      0.436 V   0.496 V   0.330 V   0.373 V   0.315 V
+cascode gate (CASC)    0.661 V   0.709 V   0.599 V   0.679 V   0.573 V
+input drain (NIN)      0.141 V   0.134 V   0.169 V   0.194 V   0.159 V
+=====================  ========  ========  ========  ========  =============
 
 The trim bank therefore works into about 0.3 to 0.5 V, well inside its
 headroom at 1.62 V.
@@ -182,18 +192,13 @@ shared fingers, and the input has the same.
 Results
 -------
 
-From ``signoff sim`` on the schematic at the four corners of the lock and at
-the crossings, 2026-12-23.
-
-==============================================  ============  =========================
-Figure                                          Value         Where
-==============================================  ============  =========================
-compliance span, 0.3 to 1.4 V, worst output     0.45 %        fast, -20 C
-start-up time, worst of the four corners        65.8 us       skew, 10 us ramp
-start-up time, worst crossing                   84.6 us       ff, resistors high,
-                                                              10 us ramp
-output shift from the precharge's leak          -0.05 %       fast and skew, 125 C
-==============================================  ============  =========================
+With the cell drawn, the extracted mirror changes the macro's figures by
+little: func at tt 101.57 nA on either netlist, the worst compliance span
+0.451 % on the schematic and 0.452 % extracted (fast, -20 C), and the
+10 us start-up 73.7 against 74.2 us at the slow corner (signoff sim runs
+before and after the layout, 2026-12-23, with the earlier trim bank). The
+signed-off figures with the present circuit are in the Kumra datasheet,
+Electrical characteristics.
 
 Not run
 -------
@@ -202,6 +207,5 @@ No mismatch samples have been run on this cell alone. The trim rows run the
 whole macro with 30 samples at each corner, which includes the mirror's
 mismatch, but the output-to-output sigma has not been taken out on its own.
 
-The precharge's stop level has not been simulated at codes 0 and 31 or with
-mismatch samples. Its margin below the final line level at those codes is
-worked out from the device ratios above.
+The precharge's stop has been simulated at code 0 only, where its margin is
+least. At codes 16 and 31 it is worked out from the device ratios above.

@@ -137,7 +137,7 @@ voltage of MNB1. All four devices have the same size, so the n+ drain
 junction of MNC2 on IOUT, which removes current from IOUT, balances the one of
 MNC1, which removes current from the collector.
 
-The start-up replica MRX (W = 1 um, L = 2 um, gate and source on VDD) drains
+The start-up replica MRX (W = 0.42 um, L = 8 um like MSU, gate and source on VDD) drains
 into a second collector with the same cascoded mirror (MNXC1, MNXB1, MNXC2,
 MNXB2), whose output sinks from VX. VX sits at one NMOS VGS at about 20 nA
 (0.25 to 0.45 V). At the fast corner this collector sits at only 0.08 V and
@@ -176,7 +176,7 @@ Devices
 Instance                 Device      W/L (um)    Count  Reason for the size
 =======================  ==========  ==========  =====  ===========================
 MR0 to MR4               pfet_01v8   0.42 / 0.5  5      same as the trim switches
-MRX                      pfet_01v8   1 / 2       1      same as the start-up device
+MRX                      pfet_01v8   0.42 / 8    1      same as the start-up device
 MNC1, MNB1, MNC2, MNB2   nfet_01v8   0.42 / 8    4      IOUT mirror
 MNXC1, MNXB1, MNXC2,     nfet_01v8   0.42 / 8    4      VX mirror
 MNXB2
@@ -197,11 +197,14 @@ outside CI, run with the earlier bank of 38 base units. It drives VG from a
 diode-connected bank of core units fed with 100 nA from an ideal current
 source, which stands in for the core. IOUT is held by a voltage source
 (0.7 V unless stated), each trim pin is driven from a source at VSS or VDD
-through 1 kOhm, and the start-up device is a sky130_fd_pr__pfet_01v8 of
-W = 1 um, L = 2 um with gate and source on VDD and its drain on VX, which is
-held by a voltage source. The switches, inverters and replicas are the same
-in the present bank, and the bank leakage is set by the switch drains, so
-these figures still apply. In the macro IOUT sits at the output mirror's
+through 1 kOhm, and the start-up device is a sky130_fd_pr__pfet_01v8 with
+gate and source on VDD and its drain on VX, which is held by a voltage
+source. That testbench used the first start-up geometry, W = 1 um,
+L = 2 um, for the device and MRX, so its VX figures are for that geometry
+and were not run again with the drawn 0.42 / 8 pair, whose drain junction
+is smaller. The switches, inverters and switch replicas are the same in the
+present bank, and the bank leakage is set by the switch drains, so the IOUT
+figures still apply. In the macro IOUT sits at the output mirror's
 gate line, 0.33 to 0.50 V over the corners (see Output mirror, Operating
 point).
 
@@ -284,8 +287,7 @@ fast corner. The net current taken out of IOUT by kumra_leak therefore falls
 from 51 pA at code 0 to 4 pA at code 31. At 27 C every junction shows about
 1 pA, which is the simulator's gmin (1 pS) rather than device leakage.
 
-At ss the start-up device geometry (W = 1 um, L = 2 um) prints a model-card
-warning (Eta0 negative) for the device and its replica. The geometry is set
-by the start-up cell.
+At ss the first start-up geometry (W = 1 um, L = 2 um) printed a model-card
+warning (Eta0 negative). The drawn MSU and MRX are 0.42 / 8.
 
 An MSB segment of 8 units would put code 16 at 41 units, 84 % of its value.

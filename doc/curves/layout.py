@@ -1,4 +1,4 @@
-# picture of the drawn kumra_bias for the datasheet: $PYTHON_EXE doc/curves/layout.py GDS PNG
+# picture of the drawn macro for the datasheet: $PYTHON_EXE doc/curves/layout.py GDS PNG
 import os
 import sys
 
@@ -11,4 +11,4 @@ view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/kl
 view.set_config("background-color", "#ffffff")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1200, 420)
+view.save_image(png, 1200, 320)
