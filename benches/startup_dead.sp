@@ -3,10 +3,10 @@ kumra startup_dead: start-up cell held at the core's dead zone, drive of the sta
 vsup sup 0 {vdd}
 vmeter sup vdd 0
 
-* core current set by a sink on VG through the core's own diode MPD: 60 nA of level shift in operation,
-* 3 nA in the dead zone
+* core current set by a sink on VG through the core's own diode MPD: 67 nA of level shift in operation
+* (32 units against 48 in each 100 nA branch), 3 nA in the dead zone
 * the core's level shift is held off below VSS, so the sink alone sets VG
-ils vg 0 pwl(0 60n 50u 60n 70u 3n)
+ils vg 0 pwl(0 67n 50u 67n 70u 3n)
 vxoff xoff 0 -0.3
 
 xcore vdd 0 xoff vg va vb ve kumra_core

@@ -7,14 +7,16 @@ bandgap core makes a current that holds over -20 to 125 C, a 5-bit PMOS bank
 scales it, and a weak-inversion NMOS mirror copies it to four outputs. Each
 part is trimmed at 27 C and 1.8 V by a Tcl procedure that measures its own
 LSB. Cut-off replicas of the trim switches and of the idle start-up device
-return their leakage, so the trimmed current holds at 125 C.
+return the leakage of those devices to IOUT and VX (Trim bank and leakage
+compensation).
 
 .. image:: curves/layout.png
-   :alt: drawn kumra_bias
+   :alt: drawn macro kumra
 
-The bias generator kumra_bias (core, OTA, start-up, replicas and trim bank)
-is drawn, 446.5 um x 143.3 um (0.064 mm2). The output mirror kumra_mirror is
-a schematic with estimated wire loads.
+The macro is drawn, 576.3 um x 145.3 um (0.084 mm2): the bias generator
+kumra_bias (core, OTA, start-up, replicas and trim bank, 0.064 mm2) to the
+west and the output mirror kumra_mirror (0.014 mm2) at the east edge. Every
+pin lies on the macro's edge, and Magic writes its LEF view.
 
 Block diagram
 -------------
@@ -24,7 +26,7 @@ Block diagram
    VDD ─┬──────────────┬──────────────────┬───────────────┬──────────────────┐
         │              │                  │               │                  │
    kumra_startup   kumra_core         kumra_ota       kumra_trim       kumra_mirror
-   comparator on   MPD sets VG        INP = VA        38 base units    cascoded input,
+   comparator on   MPD sets VG        INP = VA        33 base units    cascoded input,
    the R1 drop,    MP1 → VA → Q1      INN = VB        + 1,2,4,8,16     gate-line
    MSU pulls VX    MP2 → VB → R1 → Q2 OUT = VX        drain-switched   precharge, four
    up through RSU  MNLS (VX) → VG     RZ + CC on VX   → IOUT           cascoded sinks
@@ -37,7 +39,7 @@ difference of Q1 and the eight Q2 devices over R1, the CTAT current is VA
 over R2A and R2B, and the two add in each mirror branch. The OTA drives VX,
 the gate of the level shift MNLS, whose drain current into the diode MPD
 sets the mirror gate VG. The trim bank copies the branch current, scaled by
-(38 + code) / 54, into IOUT.
+(33 + code) / 48, into IOUT.
 
 .. image:: curves/kumra_core.png
    :alt: schematic of kumra_core
@@ -48,15 +50,19 @@ sets the mirror gate VG. The trim bank copies the branch current, scaled by
 Pins
 ----
 
-============  =========  =====================================================
-Pin           Direction  Function
-============  =========  =====================================================
-VDD           supply     1.62 to 1.98 V
-VSS           supply     ground
-TRIM0..TRIM4  input      trim code, CMOS levels, static and always driven;
-                         TRIM4 is the MSB and code 16 the untrimmed default
-OUT0..OUT3    output     current sinks, 100 nA after trim, 0.3 to 1.4 V
-============  =========  =====================================================
+============  =========  ==================  =====================================================
+Pin           Direction  Layer, edge         Function
+============  =========  ==================  =====================================================
+VDD           supply     metal2, west        1.62 to 1.98 V
+VSS           supply     metal2, west and    ground
+                         south
+TRIM0..TRIM4  input      metal4, north       trim code, CMOS levels, static and always driven;
+                                             TRIM4 is the MSB and code 16 the untrimmed default
+OUT0..OUT3    output     metal2, east        current sinks, 100 nA after trim, 0.3 to 1.4 V
+============  =========  ==================  =====================================================
+
+Pin positions are in Layout, Floorplan, and in the LEF view that
+``make layout`` writes.
 
 Operating conditions
 --------------------
@@ -134,12 +140,13 @@ ngspice measurement command.
 Offsets and errors before and after trim
 ----------------------------------------
 
-Untrimmed, at code 16, the output spreads over the corners from 91.3 nA
-(slow) to 121.5 nA (skew) without mismatch, and the yield record's 200
-mismatch samples a corner widen that to 83.2 to 134.5 nA, a sigma of 3.7 %
-at every corner (Trim yield, run of 2026-12-23 at 6f2868e). The trim range covers code-16
-currents from about 79 to 138 nA with one LSB to spare at each end, and the
-trim_range rows hold that margin over 30 samples at every corner.
+Untrimmed, at code 16, the output spreads over the corners from 88.2 nA
+(fast_res_high) to 121.7 nA (skew) without mismatch, and the yield record's
+200 mismatch samples a corner widen that to 77.6 to 133.8 nA, a sigma of
+3.7 % at every corner (Trim yield, run of 2026-12-23 at 8cd5d30). The trim
+range covers code-16 currents from about 78 to 144 nA with one LSB to spare
+at each end, and the trim_range rows hold that margin over 30 samples at
+every corner.
 
 The OTA's input difference VA - VB at code 16 has a sigma of 2.75 mV over
 the same samples, against 1.7 mV in the plan, because the input pair was
@@ -149,9 +156,9 @@ alone moves the output with a sigma of 3.0 %, about two thirds of the
 untrimmed variance. The trim removes it at 27 C, and what remains is the
 tilt that it gives the PTAT part over temperature.
 
-After trim, all four outputs of all 800 samples lie within 97 to 103 nA.
-The error sigma is 0.64 to 0.72 % a corner and the extremes are -2.17 % and
-+1.87 % (skew). The drift after trim, against each output's own 27 C,
+After trim, all four outputs of all 1,000 samples lie within 97 to 103 nA.
+The error sigma is 0.64 to 0.81 % a corner and the extremes are -2.64 % and
++2.31 % (skew). The drift after trim, against each output's own 27 C,
 1.8 V value, is +1.81 % and -1.19 % at worst without mismatch (skew,
 1.62 V, CI run) and +3.11 % and -1.75 % over 20 mismatch samples at the fast
 and skew corners (Crossings record).
@@ -159,11 +166,11 @@ and skew corners (Crossings record).
 ========================================  ==========  ============================
 After-trim error at 27 C                  Plan        As built
 ========================================  ==========  ============================
-Quantisation, half an LSB                 1.15 %      0.9 to 1.2 % (LSB 1.8 to 2.3 %)
+Quantisation, half an LSB                 1.15 %      0.9 to 1.2 % (LSB 1.8 to 2.5 nA)
 LSB estimate and non-linearity of bank    0.5 %       in the total below
 Output-to-output mismatch, 3.5 sigma      1.05 %      in the total below
 Settling and measurement                  0.1 %       operating points, none
-Total                                     2.8 %       -2.17 to +1.87 % over 800 samples
+Total                                     2.8 %       -2.64 to +2.31 % over 1,000 samples
 ========================================  ==========  ============================
 
 ========================================  ==========  ============================

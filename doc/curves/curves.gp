@@ -5,7 +5,7 @@ ramps = dir."/startup/spec"
 corners = "tt slow fast skew fast_res_high"
 colours = "#1f77b4 #2ca02c #d62728 #9467bd #ff7f0e"
 
-set terminal pngcairo size 640,400 font "DejaVu Sans,10"
+set terminal pngcairo size 640,400 font "DejaVu Sans,10" noenhanced
 set grid
 set key bottom right
 set style data lines
@@ -34,7 +34,7 @@ plot for [i=1:5] main."/codes/".word(corners,i)."/codes.dat" using 1:($2*1e9) wi
 unset xrange
 
 # start-up at both ramps
-set terminal pngcairo size 900,360 font "DejaVu Sans,10"
+set terminal pngcairo size 900,360 font "DejaVu Sans,10" noenhanced
 set output "doc/curves/startup.png"
 set multiplot layout 1,2
 set ylabel "OUT0 (nA)"
@@ -48,10 +48,10 @@ unset multiplot
 unset yrange
 
 # supply rejection
-set terminal pngcairo size 640,400 font "DejaVu Sans,10"
+set terminal pngcairo size 640,400 font "DejaVu Sans,10" noenhanced
 set output "doc/curves/psrr.png"
 set logscale xy
-set format x "10^{%L}"
+set format x "1e%L"
 set xlabel "frequency (Hz)"
 set ylabel "OUT0 change per volt on VDD (%/V)"
 set key top left

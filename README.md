@@ -1,14 +1,14 @@
 # Kumra
 
-Kumra is a 100 nA current reference with four cascoded NMOS sink outputs, in SKY130, for a battery-free RFID temperature tag glued to a power module. A current-mode bandgap core makes a temperature-stable current, a 5-bit PMOS bank scales it, and a weak-inversion NMOS mirror copies it to four outputs. The code is trimmed in production at 27 C and 1.8 V from two measurements of the LSB on each part. Cut-off replicas of the trim switches and of the idle start-up device return their leakage, so the trimmed current holds at 125 C.
+Kumra is a 100 nA current reference with four cascoded NMOS sink outputs, in SKY130, for a battery-free RFID temperature tag glued to a power module. A current-mode bandgap core makes a temperature-stable current, a 5-bit PMOS bank scales it, and a weak-inversion NMOS mirror copies it to four outputs. The code is trimmed in production at 27 C and 1.8 V from two measurements of the LSB on each part. Cut-off replicas of the trim switches and of the idle start-up device return to IOUT and VX the leakage of those devices, which is a few tens of picoamperes at 125 C and moves the trimmed drift at 150 C by a few tenths of a percent (Trim bank and leakage compensation); the larger leakage of the switched-on units and of the mirror's drains is not compensated.
 
-The whole reference is at transistor level: six leaf cells as xschem schematics, with hand-written SPICE above them. Five of them, the bias generator kumra_bias, are drawn in Magic (doc/layout.rst), and every row is simulated on their extracted netlists. The output mirror stays a schematic.
+The whole reference is at transistor level: six leaf cells as xschem schematics, with hand-written SPICE above them, all six drawn in Magic (Layout, in doc/). The macro kumra places the drawn bias generator kumra_bias and the drawn output mirror kumra_mirror with every pin on its edge, 576.3 um x 145.3 um (0.084 mm2), and Magic writes its LEF view. Every row is simulated on the extracted leaves, and the macro's compliance on its flat extraction.
 
 ```
  VDD ──┬──────────────┬──────────────────┬────────────────┬──────────────────┐
        │              │                  │                │                  │
  kumra_startup   kumra_core          kumra_ota       kumra_trim        kumra_mirror
- MSU pulls VX    MPD diode sets VG   INP = VA        38 base units     wide-swing cascode
+ MSU pulls VX    MPD diode sets VG   INP = VA        33 base units     wide-swing cascode
  up through RSU  MP1 → VA → Q1, R2A  INN = VB        + 1,2,4,8,16      input, gate-line
  until the drop  MP2 → VB → R1 → Q2  OUT = VX        drain-switched    precharge, four
  across R1 tops  MNLS (gate VX) → VG BIAS = VG       segments → IOUT   cascoded outputs
@@ -18,12 +18,12 @@ The whole reference is at transistor level: six leaf cells as xschem schematics,
  VSS ──┴──────────────┴──────────────────┴────────────────┴──────────────────┘
 ```
 
-| Port | Direction | Function |
-|---|---|---|
-| VDD | supply | 1.62 to 1.98 V |
-| VSS | supply | ground |
-| TRIM0..TRIM4 | input | trim code, CMOS levels, static, always driven; TRIM4 is the MSB, code 16 is the untrimmed default |
-| OUT0..OUT3 | output | 100 nA sinks after trim, 0.3 to 1.4 V |
+| Pin | Direction | Layer, edge | Function |
+|---|---|---|---|
+| VDD | supply | metal2, west | 1.62 to 1.98 V |
+| VSS | supply | metal2, west and south | ground |
+| TRIM0..TRIM4 | input | metal4, north | trim code, CMOS levels, static, always driven; TRIM4 is the MSB, code 16 is the untrimmed default |
+| OUT0..OUT3 | output | metal2, east | 100 nA sinks after trim, 0.3 to 1.4 V |
 
 ## Results
 
@@ -56,28 +56,28 @@ Outside CI: `make yield` put all 800 samples (200 at each corner) within 97 to 1
 
 ## Model
 
-model/kumra.va is a static Verilog-A model of the four output currents against temperature, supply, trim code and output voltage. The model bench fits its parameters at each corner from block runs of the extracted leaves, checks it against the transistors at temperatures the fit did not use, and records the drift of every code over temperature and supply. The equations and the fitted parameters are in the datasheet.
+model/kumra.va is a static Verilog-A model of the four output currents against temperature, supply, trim code and output voltage. Besides the core's PTAT and CTAT parts it carries the trim bank's own terms: the temperature coefficient of a switched unit against a base unit, and the junction leakage that each switched unit and each off switch adds. The model bench fits its parameters at each corner from block runs of the extracted leaves at codes 0, 8, 16, 24 and 31, checks it against the transistors at codes 0, 16 and 31 at temperatures the fit did not use, and records the drift of every code over temperature and supply, each against its own 27 C, 1.8 V value. The equations and the fitted parameters are in the datasheet.
 
 ## Set-up and run
 
 ```
 make            # xschem netlists, then the whole macro at tt: the four output currents and the supply current
-make layout     # Magic layouts of the five drawn leaves and of kumra_bias, under build/layout
+make layout     # Magic layouts of the six leaves, kumra_bias and the macro kumra with its LEF, under build/layout
 make model      # the Verilog-A model, compiled by OpenVAF into build/model/kumra.osdi
-make check      # tcltests, then signoff run on both configurations in signoff/
+make check      # tcltests, then signoff run on the three configurations in signoff/
 make crossings  # the crossings outside the signed-off corners, recorded in doc/crossings.rst
 make yield      # the production trim over 200 mismatch samples a corner, recorded in doc/yield.rst
-make curves     # the datasheet's curves and pictures, under doc/curves
+make curves     # the datasheet's curves and pictures, under doc/curves, and the replicas' contribution
 ```
 
 `make check` is the test command, and `.ci/run` calls it on a fresh machine after installing what it uses. A clean `.ci/run` took 620 s on the 8-core development machine with nothing else running, 2026-12-23 at 0160161 (SIGNOFF PASS for both configurations). It used about 69 CPU minutes, so a 2-core machine should need about 35 minutes, above the 30 minutes that CI aims at. That 2-core time is an estimate and has not been run.
 
 The project needs:
 
-- `signoff`, the sign-off tool. It judges every row above against the locked limits in `signoff/kumra.limits.toml` and `signoff/kumra_bias.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+- `signoff`, the sign-off tool. It judges every row above against the locked limits in `signoff/kumra.limits.toml` (the macro's rows, on the extracted leaves), `signoff/kumra_bias.limits.toml` (the drawn bias generator) and `signoff/kumra_macro.limits.toml` (the drawn macro), and runs DRC, LVS, the LEF check and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints first.
 - ngspice 45, xschem, Magic, netgen, KLayout, OpenVAF, tclsh 8.6 with tcllib, GNU make and patch.
 - The SKY130 PDK (sky130A) under `$PDK_ROOT`, default `/opt/pdk`.
-- For `make curves` only: gnuplot (Debian's gnuplot-nox), ImageMagick's `convert`, and the Python of `$PYTHON_EXE` with the klayout module.
+- For `make curves` only: gnuplot (Debian's gnuplot-nox, which is not installed on the machine image and comes from Debian's packages), ImageMagick's `convert`, and the Python of `$PYTHON_EXE` with the klayout module.
 
 ## Trim
 
@@ -85,4 +85,4 @@ The production trim procedure is the Tcl package `kumra::trim` in `tcl/`. It rea
 
 ## Documents
 
-The datasheet is doc/datasheet.rst: pins, operating conditions, electrical characteristics, the trim procedure, errors before and after trim, the model and the curves. The design notes are in doc/: Bias generator (core, OTA and start-up), Trim bank and leakage compensation, Output mirror, Layout, Crossings record (generated by `make crossings`), Trim yield (generated by `make yield`), Design review (the review findings and the runs that cover them) and Design failures (failures met while building the circuit, with cause and fix). The trim procedure is described in Production trim procedure, in tcl/.
+The datasheet (Kumra datasheet, in doc/) gives pins, operating conditions, electrical characteristics, the trim procedure, errors before and after trim, the model and the curves. The design notes are in doc/: Bias generator (core, OTA and start-up), Trim bank and leakage compensation, Output mirror, Layout, Crossings record (generated by `make crossings`), Trim yield (generated by `make yield`), Design review (the review findings and the runs that cover them) and Design failures (failures met while building the circuit, with cause and fix). The trim procedure is described in Production trim procedure, in tcl/.
