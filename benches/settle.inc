@@ -1,6 +1,5 @@
-* settling measurement shared by the start-up benches
+* settling measurement shared by the start-up benches, after each bench's own .tran
 .option method=gear
-.tran 0.1u {tend} 0 {tend/3000}
 
 .control
 save i(vo0) i(vo1) i(vo2) i(vo3) v(tzero) v(vdd)

@@ -29,5 +29,6 @@ xfe1 load1 load1 sup sup sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd
 xfe2 load2 load2 sup sup sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfe3 load3 load3 sup sup sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+.tran 0.1u {tend} 0 {tend/3000}
 .include $ROOT/benches/settle.inc
 .end
