@@ -95,31 +95,36 @@ kumra_startup holds the start-up device MSU (sky130_fd_pr__pfet_01v8,
 W = 0.42 um, L = 8 um), which pulls VX up through RSU while its gate SG is
 low. SG is the diode node of MSR, a device of MSU's size, whose current is
 drawn through MI2N and RSG while QB is high, so MSU copies it. RSU
-(27 res_high_po_0p35 segments, about 3 MOhm) holds the start-up current
-near 0.5 uA at every corner and supply. When QB falls, 16 core units
-(MSP[15:0]) lift SG to VDD over a few microseconds, so the OTA takes over
-while the start-up current fades. In operation SG sits within a few tens of
-microvolts of VDD, and MSU is at VSG = 0 like its replica MRX in kumra_leak.
+(41 res_high_po_0p35 segments, about 4.6 MOhm) holds the start-up current
+to 0.20 to 0.39 uA into VX at 0.3 V over the five corners, -20 to 125 C and
+1.62 to 1.98 V. A larger current overdrives a cold core at 1.98 V: the kick
+through RZ pulls VG down, the OTA answers by driving VX far below its
+operating point, and the core sags with the OTA's tail until the R1 drop
+falls below the comparator's trip, which fires the start-up again. When QB
+falls, 16 core units (MSP[15:0]) lift SG to VDD over a few microseconds, so
+the OTA takes over while the start-up current fades. In operation SG sits
+within a few tens of microvolts of VDD, and MSU is at VSG = 0 like its
+replica MRX in kumra_leak.
 
 The release is decided by a comparator on the drop across R1. In operation
 this drop is the PTAT voltage, 45 mV at -20 C to 71 mV at 125 C. In the
 loop's dead zone the bipolars carry almost no current and the drop is near
-zero. A tail of 14 core units (MTS[13:0]) feeds a pair of core units, nine
-on VB (MPB[8:0]) and five on VE (MPE[4:0]), with their n-wells on the common
-source. Each side's current is mirrored by four NMOS units of
+zero. A tail of 14 core units (MTS[13:0]) feeds a pair of core units,
+fifteen on VB (MPB[14:0]) and five on VE (MPE[4:0]), with their n-wells on
+the common source. Each side's current is mirrored by four NMOS units of
 W = 1 um, L = 8 um. The VE-side share (MNE, MNF) sinks from the comparator
 output QA, and the VB-side share (MNB, MNG) is turned up to VDD by eight
-core units a side (MPG, MPO) and sources into QA. One more core unit (MKE)
-feeds the VE side alone. QA rises while the VB side carries more, which
-happens below a drop of about 25 mV at the slow corner and 30 to 34 mV at
-the others.
+core units a side (MPG, MPO) and sources into QA. Five more core units
+(MKE[4:0]) feed the VE side alone. QA rises while the VB side carries more,
+which happens below a drop of about 20 mV at the slow corner and 24 to
+30 mV at the others.
 
 The comparator's currents follow the core current that it senses, so in the
 dead zone they fall to about a nanoampere in all. QA is therefore kept
 small: it carries no capacitor, and it is routed on metal3, tracks and
 bus, where it couples least to the gates and tracks below it (about 35 fF
 of wiring). A gain stage after it does the heavy work. QA drives MA
-(nfet_01v8, W = 1 um, L = 1 um) against two core units (MPL[1:0]), and the
+(nfet_01v8, W = 1 um, L = 1 um) against six core units (MPL[5:0]), and the
 node between them, QN, drives MB (pfet_01v8, W = 1 um, L = 1 um), which
 pulls QB to VDD. QB is emptied by ME (nfet_01v8, W = 8 um, L = 1 um, gate on
 DE, 16 times the current of MNE) once the core runs and QA has fallen.
@@ -129,40 +134,44 @@ and QN at VDD.
 MKE keeps QA low when the pair's tail is starved, as it is at the slow
 corner with the supply below its range, so the comparator does not drift
 towards a start during a shallow dip and fire the start-up on the return.
+With five units it also charges DE, and with six units MPL charges QN, soon
+after the core current returns, so ME clears QB and the start-up releases
+before its pulse has driven the core far past its operating point. The
+fifteen VB units restore part of the trip that MKE takes away.
 
 Because the two shares are compared with each other, the tail and the core
 current cancel, and the trip's spread comes from the pair, the three
 mirrors and MKE. The table gives the trip over 30 mismatch samples, from the
 startup_dead bench with the drawn leaves extracted (signoff sim, default
-seed, 2026-12-23). A second draw of 30 samples (seed 5) gave a sigma of
-3.27 mV at the slow corner.
+seed, 2026-12-24).
 
 ==============  ================  =======
 Corner          Trip              Sigma
 ==============  ================  =======
-slow            22.1 to 31.0 mV   2.41 mV
-skew            28.4 to 37.0 mV   2.23 mV
-fast_res_high   30.3 to 39.0 mV   2.24 mV
+slow            9.6 to 23.9 mV    3.73 mV
+skew            19.1 to 32.3 mV   3.47 mV
+fast_res_high   22.4 to 35.3 mV   3.37 mV
 ==============  ================  =======
 
 The same bench takes the core current from 60 nA to 3 nA over 20 us and
 times MSU to half on from the start of that fall. Without mismatch this
-takes 24.1 us (tt), 26.7 us (slow), 25.2 us (fast), 27.4 us (skew) and
-32.4 us (fast_res_high), and over the 30 samples 23.2 to 28.8 us at the
-slow corner, 23.8 to 29.8 us at the skew corner and 29.2 to 34.7 us at
-fast_res_high. The comparator flips when the drop crosses its trip, so the
-samples with the lowest trip are the slowest.
+takes 22.8 us (tt), 25.4 us (slow), 23.5 us (fast), 25.5 us (skew) and
+29.1 us (fast_res_high), and over the 30 samples 22.6 to 30.8 us at the
+slow corner, 22.8 to 29.8 us at the skew corner and 26.8 to 33.1 us at
+fast_res_high. In the dead zone MSU's VSG is at least 0.71 of VDD in every
+sample.
 
-QB is coupled to VDD by CQB (MIM, 6 x 6 um). A supply ramp from 0 V carries
+QB is coupled to VDD by CQB (MIM, 8 x 8 um). A supply ramp from 0 V carries
 QB up with it, and MB holds it there while QA is high, so the start-up is on
 before any core current flows. After a deep dip CQB carries QB up on the
 return while the core, and with it ME, is still starved, so the start-up
-fires again. A dip that leaves the core running is decided by the
-comparator, as at power-up. A fast supply step leaves SG on VDD through
-MSP, so MSU stays off.
+fires again with MSU fully on. A dip that leaves the core running is
+decided by the comparator, as at power-up. A fast supply step leaves SG on
+VDD through MSP, so MSU stays off.
 
-The start-up cell draws about 50 nA at the typical corner and 39 to 57 nA at
-the other corners. Nothing but the comparator draws static current.
+The start-up cell draws 72 nA at the typical corner and 59 to 83 nA at the
+other corners (func deck with the cell's supply metered, extracted leaves,
+2026-12-24). Nothing but the comparator draws static current.
 
 Operating point
 ~~~~~~~~~~~~~~~

@@ -13,8 +13,8 @@ compensation).
 .. image:: curves/layout.png
    :alt: drawn macro kumra
 
-The macro is drawn, 576.3 um x 145.3 um (0.084 mm2): the bias generator
-kumra_bias (core, OTA, start-up, replicas and trim bank, 0.064 mm2) to the
+The macro is drawn, 588.2 um x 145.3 um (0.085 mm2): the bias generator
+kumra_bias (core, OTA, start-up, replicas and trim bank, 0.066 mm2) to the
 west and the output mirror kumra_mirror (0.014 mm2) at the east edge. Every
 pin lies on the macro's edge, and Magic writes its LEF view.
 

@@ -334,9 +334,9 @@ enter every mirror ratio and the pair's slope is about 53 mV for each
 factor of e. With one bleed unit on DE only, the extracted cell re-armed in
 34 to 45 us against 22 to 31 us on the schematic, because QA carried 47 fF
 of wiring, 19 fF of it to the DG tracks. With the tracks moved and a tail of
-12 units the sample with the lowest trip (11.4 mV) took 48.1 us. The cell as
-built has a tail of 14 units, a 9:5 pair and QA on metal3 (35 fF), and
-re-arms in 24.1 to 32.4 us at the five corners and at most 34.7 us over 30
+12 units the sample with the lowest trip (11.4 mV) took 48.1 us. The cell of
+that repair had a tail of 14 units, a 9:5 pair and QA on metal3 (35 fF), and
+re-armed in 24.1 to 32.4 us at the five corners and at most 34.7 us over 30
 samples each at slow, skew and fast_res_high, with a trip sigma of 2.41 mV
 (signoff sim of the startup_dead bench, extracted).
 
@@ -384,3 +384,51 @@ TRIM4 unconnected (LVS). The macro now steps each stub down on metal2 to its
 own height, fans out, and rises on metal3 and metal4 through the common
 via3 of the layout helpers. IOUT leaves upward on a metal2 stub clear of the
 trim bank's via1 landing before its via2.
+
+Start-up cycling after a dip, cold at 1.98 V
+--------------------------------------------
+
+At -20 C and 1.98 V, after the brown-out bench's dip to 0.6 V, the start-up
+fired about every 20 us for the whole 250 us window at tt and slow, with the
+outputs swinging from 87 to 289 nA; fast recovered there in 48.9 us. From an
+overdriven core with the supply up (the overdrive bench) tt, slow and fast
+took 465 to 476 us there (signoff sim of both benches, extracted, at
+f608b47). The five corners of the lock recovered from both. With slow
+transistors at -20 C the cycle starts between 1.7 and 1.8 V.
+
+The start-up current, about 0.45 uA at 1.98 V, passed through RZ
+(0.33 MOhm) and lifted VX by about 140 mV at once. MNLS, in weak inversion,
+then pulled VG down by 0.15 V within 0.6 us, so the core overshot: VB rose
+to 1.3 V and the R1 drop to 0.6 V. Once ME cleared QB, the OTA drove VX down
+to 0.23 V, the core current and with it the OTA's tail fell to about a
+fifth, and VX climbed back at 1 to 2 mV/us. Meanwhile the R1 drop fell to 2
+to 16 mV, below the trip, and the comparator, which re-arms in about 20 us,
+fired again before the loop had come back. The cold PTAT drop lies closest
+to the trip, and the kick is largest at the high supply.
+
+Four changes were run on the extracted leaves, with the start-up cell's
+devices changed in its netlist (signoff sim of the brownout, overdrive,
+startup and startup_dead benches). Driving the start-up into the plate of
+the VX capacitor instead of VX removed the kick and the cycle, but the slow
+start-up took 84.9 us, fast_res_high 103.6 us and the slow brown-out
+103.7 us. Taps of RZ at a half and a third for RSU raised the slow start-up
+to 80 to 82 us. RSU alone at 1.3 to 1.5 times its length ended the cycle
+but raised the slow start-up to 76 to 78 us, over the project's 75 us; more
+capacitance on DE, a weaker MB and DE mirrors of L = 4 um cycled longer or
+re-armed later. The cell as built combines a longer RSU with a faster
+release: 41 segments (about 4.6 MOhm, 0.20 to 0.39 uA of start-up current),
+five MKE units, so DE charges and ME clears QB soon after the core runs,
+six MPL units, so QN follows QA sooner, fifteen MPB units, which restore
+part of the trip that MKE takes away, and CQB of 8 x 8 um, so QB rides high
+enough after a deep dip for a full first firing.
+
+On the drawn cells (signoff sim, extracted, 2026-12-24) the brown-out bench
+recovers in 53.9 to 80.3 us at tt, slow and fast at -20 C and 1.98 V and in
+50.3 to 87.0 us at the five corners, and the overdrive bench in 68.9 to
+78.1 us and 19.0 to 70.3 us there. At the eleven crossings of the
+Crossings record the brown-out bench recovers in 47.8 to 92.8 us, slowest
+with typical transistors at -20 C and 1.62 V. The start-up takes 73.7 us at the slow
+corner and 88.6 us at fast_res_high (87.4 us before), the trip sigma at the
+slow corner is 3.73 mV (2.41 mV before) and the re-arm at most 33.1 us over
+the mismatch samples. The macro draws 533.8 nA at tt, the start-up cell
+72 nA of it.

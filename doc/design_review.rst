@@ -208,11 +208,11 @@ as built and a row or run that covers it.
        179 us to recover, because VX and SG hold their charge.
      - serious
      - The comparator's output QB is high for a start and is carried up
-       with the supply by CQB (6 x 6 um) and the PMOS drain junctions, so
+       with the supply by CQB (8 x 8 um) and the PMOS drain junctions, so
        every return from a dip below the junction clamp starts the core
        again, even while VG, risen with the supply, leaves the comparator's
-       bias nearly off. The start-up current is limited to about 0.5 uA by
-       RSU.
+       bias nearly off. The start-up current is limited to 0.2 to 0.4 uA
+       by RSU.
      - the project's rows brownout_recovery and brownout_shift at every
        corner
    * - C4
@@ -333,7 +333,7 @@ covers it. The serious ones are covered by rows that run in CI.
      - serious
      - The comparator drives a small node QA with no capacitor, and a gain
        stage charges QB and CQB from VDD and empties QB once the core runs.
-       It re-arms in at most 34.7 us from the start of the fall.
+       It re-arms in at most 33.1 us from the start of the fall.
      - startup_rearm (every corner) and startup_rearm_mismatch (30 samples
        at slow, skew and fast_res_high), at most 50 us; the crossings record
    * - D4
@@ -378,3 +378,9 @@ covers it. The serious ones are covered by rows that run in CI.
        they do and no more.
      - the replicas bench of make curves (Trim bank and leakage
        compensation, Leakage replicas in the macro)
+   * - D9
+     - Cold at 1.98 V the start-up re-fires every 20 us after a dip: its
+       pulse overdrives the core, which then sags below the trip.
+     - serious
+     - Start-up current cut by 41 RSU segments; faster release.
+     - brownout_recovery_cold, overdrive_recovery, overdrive_recovery_cold

@@ -15,7 +15,7 @@ or LEF is committed.
 Floorplan
 ---------
 
-The macro is 576.33 um wide and 145.30 um high. kumra_bias fills its west
+The macro is 588.20 um wide and 145.30 um high. kumra_bias fills its west
 part, and kumra_mirror stands at its east edge with the bottoms aligned and
 a channel of 2.6 um between the two, which carries VDD down to the mirror
 and IIN and VG across to it.
@@ -35,7 +35,8 @@ VDD and VSS run as metal1 and metal2 straps along the top and bottom of the
 core and of the start-up cell, joined in the gap between the two. The trim
 row takes VDD from the start-up cell's strap on metal1 in that gap and VSS
 from the start-up cell's bottom strap on a metal1 run down the block's right
-edge. Signals between the leaves run on metal3, with VX on metal4 down the
+edge. The start-up cell is wider than the trim row, so the row's VSS strap
+continues east on metal1 and its VDD strap on metal2 to the block's edge. Signals between the leaves run on metal3, with VX on metal4 down the
 gap between the core and the start-up cell. The OTA's inputs reach the VA
 and VB trunks under the core's resistor bank, VB on metal3 over the VA
 trunk.
@@ -75,20 +76,20 @@ Cell            Width (um)   Height (um)  Area (um2)
 ==============  ===========  ===========  ===========
 kumra_core      360.62       126.90       45,763
 kumra_ota       95.30        94.10        8,968
-kumra_startup   81.80        124.99       10,224
+kumra_startup   93.40        124.99       11,674
 kumra_trim      62.55        13.34        834
 kumra_leak      18.98        13.34        253
-kumra_bias      446.53       143.30       63,988
+kumra_bias      458.40       143.30       65,689
 kumra_mirror    127.20       109.30       13,903
-kumra           576.33       145.30       83,741
+kumra           588.20       145.30       85,465
 ==============  ===========  ===========  ===========
 
 The OTA is placed inside the core's outline, so the areas of the leaves add
-up to more than the block. kumra_bias (0.064 mm2) exceeds the plan's
-0.06 mm2 by about 7 %, most of it the start-up cell's resistor bank. The
+up to more than the block. kumra_bias (0.066 mm2) exceeds the plan's
+0.06 mm2 by about 9 %, most of it the start-up cell's resistor bank. The
 mirror (0.0139 mm2) exceeds its 0.01 mm2 because each of its twenty fingers
-has its own guard ring, and the macro (0.0837 mm2) exceeds the plan's
-0.08 mm2 by about 5 %.
+has its own guard ring, and the macro (0.0855 mm2) exceeds the plan's
+0.08 mm2 by about 7 %.
 
 Matching
 --------

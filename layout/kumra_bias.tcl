@@ -79,9 +79,9 @@ via3 363.4 [expr {$top_y - 1.0}]
 # VG to the start-up and the trim bank
 run3 360.12 104.08 361.0 104.08
 run3 361.0 104.08 361.0 127.4
-run3 361.0 41.75 361.0 104.08
-run3 361.0 41.75 363.9 41.75
-via2 363.9 41.75 h
+run3 361.0 44.41 361.0 104.08
+run3 361.0 44.41 363.9 44.41
+via2 363.9 44.41 h
 set trim_vg_x [expr {$column_x + 3.035}]
 rect metal2 [expr {$trim_vg_x - 0.13}] 127.2 [expr {$trim_vg_x + 0.13}] [expr {$trim_y + 0.3}]
 run3 361.0 127.4 $trim_vg_x 127.4
@@ -92,10 +92,15 @@ rect metal1 360.3 124.2 364.5 125.5
 rect metal1 360.3 0.3 364.5 1.3
 rect metal1 362.3 124.2 362.7 [expr {$trim_y + 13.11}]
 rect metal1 362.3 [expr {$trim_y + 12.88}] [expr {$column_x + 0.5}] [expr {$trim_y + 13.11}]
-set east_x [expr {$leak_x + 18.98}]
-rect metal1 [expr {$east_x - 0.5}] $trim_y [expr {$east_x + 1.0}] [expr {$trim_y + 0.3}]
+
+# trim row supplies east of the start-up cell: VSS down to its bottom strap,
+# VDD on metal2 to the block's edge, where the macro takes it
+set leak_east [expr {$leak_x + 18.98}]
+set east_x [expr {$column_x + [lindex [cellname list property kumra_startup FIXED_BBOX] 2] / 200.0}]
+rect metal1 [expr {$leak_east - 0.5}] $trim_y [expr {$east_x + 1.0}] [expr {$trim_y + 0.3}]
 rect metal1 [expr {$east_x + 0.6}] 0.3 [expr {$east_x + 1.0}] [expr {$trim_y + 0.3}]
-rect metal1 [expr {$column_x + 79.5}] 0.3 [expr {$east_x + 1.0}] 1.3
+rect metal1 [expr {$east_x - 2.0}] 0.3 [expr {$east_x + 1.0}] 1.3
+rect metal2 [expr {$leak_east - 0.6}] [expr {$trim_y + 12.865}] [expr {$east_x + 1.0}] [expr {$trim_y + 13.125}]
 
 # ports of the drawn block
 foreach bit {0 1 2 3 4} {

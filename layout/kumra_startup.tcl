@@ -5,9 +5,9 @@ set nu_w 1
 set nu_l 8
 
 # unit counts, gate net and drain net
-set vg_units {{MTS VG TS 14} {MPL VG QN 2} {MSP VG SG 16} {MKE VG DE 1}}
+set vg_units {{MTS VG TS 14} {MPL VG QN 6} {MSP VG SG 16} {MKE VG DE 5}}
 set dg_units {{MPG DG DG 8} {MPO DG QA 8}}
-set pair_units {{MPB VB DB 9} {MPE VE DE 5}}
+set pair_units {{MPB VB DB 15} {MPE VE DE 5}}
 set nmos_units {{MNB DB DB 4} {MNG DB DG 4} {MNE DE DE 4} {MNF DE QA 4}}
 set pmos_cols 4
 set nmos_cols 2
@@ -25,11 +25,11 @@ set me_w 8
 set me_l 1
 
 # capacitor, W and L in um
-set cqb_size 6
+set cqb_size 8
 
 # resistor chains
 set seg_l 112.5
-set rsu_count 27
+set rsu_count 41
 set rsg_count 6
 set seg_dummies 2
 
@@ -329,8 +329,8 @@ dict lappend bus_points TS $pair_top
 
 # VG and DG units on VDD, ring tied to the VDD strap along the west side
 
-# room for four pair rows, so VG keeps the pin height that kumra_bias meets
-set pmos_y0 [expr {max($pair_top, $pair_y0 + 8 * $pu_hy) + 2.0}]
+# room for five pair rows, so VG keeps the pin height that kumra_bias meets
+set pmos_y0 [expr {max($pair_top, $pair_y0 + 10 * $pu_hy) + 2.0}]
 set pmos_rows [concat [plan $vg_units $pmos_cols] [plan $dg_units $pmos_cols]]
 set pmos_top [array_rows $pmos_rows $array_x $pmos_y0 $pu_hx $pu_hy $pu_cell [expr {$pu_w / 2.0 + 0.32}] MV]
 ring_side $array_x $pmos_y0 $pmos_top $pmos_y0 $height
@@ -488,8 +488,8 @@ li_via $vss_x $vss_y
 hrun [expr {$vss_x - 0.16}] [expr {$bank_left + 0.16}] $vss_y
 via1 $bank_left $vss_y
 
-# output stages between CQB and MI2N: ME, MA and MB upwards, each in its own
-# ring. Gates leave from the bottom contact, drains at the device centre.
+# output stages between the VG array and MI2N: ME, MA and MB upwards, each in
+# its own ring. Gates leave from the bottom contact, drains at the device centre.
 
 proc stage_device {cell name x y w l gate_off gate_net drain_net} {
     global bus bus_points upper_nets
@@ -518,7 +518,7 @@ proc stage_device {cell name x y w l gate_off gate_net drain_net} {
 }
 
 set stage_x $mi2n_x
-set me_y [expr {$pmos_top + 15.0}]
+set me_y [expr {$pmos_top + 7.0}]
 set ma_y [expr {$me_y + 11.0}]
 set mb_y [expr {$ma_y + 7.0}]
 lassign [stage_device $me_cell ME $stage_x $me_y $me_w $me_l [expr {$me_w / 2.0 + 0.275}] DE QB] me_hx me_hy
@@ -538,27 +538,27 @@ li_via $x $y
 hrun [expr {$array_x - 0.16}] [expr {$x + 0.16}] $y
 via1 $array_x $y
 
-# MIM capacitor CQB from VDD to QB. The via stack of the top plate keeps its
-# metal3 1.5 um from the bottom plate (capm.11).
+# MIM capacitor CQB from VDD to QB, beside ME so that no gate run passes under
+# its bottom plate. The via stack of the top plate keeps its metal3 1.5 um from
+# the bottom plate (capm.11).
 
 set cap_bbox [cellname list property $cqb_cell FIXED_BBOX]
 set cqb_hx [expr {-[lindex $cap_bbox 0] / 200.0}]
 set cqb_hy [expr {[lindex $cap_bbox 3] / 200.0}]
 set cqb_plate [expr {([lindex $cap_bbox 0] + [lindex $cap_bbox 2]) / 400.0}]
-set cqb_x [expr {$pmos_right - 4.0}]
-set cqb_y [expr {$pmos_top + 2.0 + $cqb_hy}]
+set cqb_x [expr {$stage_x - $me_hx - 1.5 - $cqb_hx}]
+set cqb_y $me_y
 place $cqb_cell CQB $cqb_x $cqb_y
 set stack_x [expr {$cqb_x - $cqb_hx - 2.0}]
 rect m4 $stack_x [expr {$cqb_y - 0.3}] [expr {$cqb_x + $cqb_plate}] [expr {$cqb_y + 0.3}]
 via_stack $stack_x $cqb_y
 vrun $stack_x $pmos_top $cqb_y
 li_via $stack_x $pmos_top
-rect m3 [expr {$cqb_x + $cqb_hx - 0.1}] [expr {$cqb_y - 0.6}] [expr {$cqb_x + $cqb_hx + 1.6}] [expr {$cqb_y + 0.6}]
-rect via2 [expr {$cqb_x + $cqb_hx + 0.7}] [expr {$cqb_y - 0.3}] [expr {$cqb_x + $cqb_hx + 1.3}] [expr {$cqb_y + 0.3}]
-rect m2 [expr {$cqb_x + $cqb_hx + 0.6}] [expr {$cqb_y - 0.4}] [expr {$cqb_x + $cqb_hx + 1.4}] [expr {$cqb_y + 0.4}]
-hrun [expr {$cqb_x + $cqb_hx + 0.6}] [expr {$bus(QB) + 0.16}] $cqb_y
-via1 $bus(QB) $cqb_y
-dict lappend bus_points QB $cqb_y
+
+# bottom plate onto ME's drain run
+set me_drain [expr {$stage_x + $me_l / 2.0 + 0.145}]
+run3 [expr {$cqb_x + $cqb_hx - 0.2}] $cqb_y $me_drain $cqb_y
+via2 $me_drain $cqb_y v
 
 # channel buses
 

@@ -20,7 +20,7 @@ follows the core current} 610 -530 0 0 0.2 0.2 {}
 N -100 -560 1060 -560 {}
 N 520 -560 520 -480 {}
 N 520 -480 540 -480 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 -260 0 0 {name=MPB[8:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -260 0 0 {name=MPB[14:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -260 0 0 {name=MPE[4:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 440 -260 440 -290 {}
 N 440 -290 440 -360 {}
@@ -33,21 +33,22 @@ N -100 -260 400 -260 {}
 N -100 -80 740 -80 {}
 N 740 -80 740 -260 {}
 N 740 -260 780 -260 {}
-T {9:5 pair, the VB side
+T {15:5 pair, the VB side
 carries more below about
-25 mV of R1 drop} 250 -340 0 0 0.2 0.2 {}
+20 to 30 mV of R1 drop} 250 -340 0 0 0.2 0.2 {}
 T {core units,
 n-wells on TS} 860 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -480 0 0 {name=MKE L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -480 0 0 {name=MKE[4:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1020 -510 1020 -600 {}
 N 1020 -480 1020 -510 {}
 N 960 -560 960 -480 {}
 N 960 -480 980 -480 {}
 N 1020 -450 1020 -140 {}
 N 1020 -140 820 -140 {}
-T {one core unit into DE holds QA low
-while the tail is starved below
-the supply range} 620 -450 0 0 0.2 0.2 {}
+T {5 core units into DE hold QA low
+while the tail is starved, and
+charge DE so ME clears QB soon
+after the core runs} 620 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 160 0 1 {name=MNB[3:0] L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 440 190 440 280 {}
 N 440 160 440 190 {}
@@ -96,16 +97,16 @@ a side} 1080 -420 0 0 0.2 0.2 {}
 T {VB-side share,
 sources into QA} 1370 -420 0 0 0.2 0.2 {}
 N 1340 -450 1340 130 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -260 0 0 {name=CQB W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -260 0 0 {name=CQB W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 2200 -290 2200 -600 {}
 N 2200 -230 2200 -100 {}
 N 1340 -100 1480 -100 {}
 C {lab_wire.sym} 1420 -100 0 0 {name=l5 lab=QA}
-T {6 x 6 um: carries QB
+T {8 x 8 um: carries QB
 up with the supply, so a
 ramp from 0 or the return
 from a deep dip starts
-with MSU on} 2260 -260 0 0 0.2 0.2 {}
+with MSU fully on} 2260 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -480 0 0 {name=MSP[15:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 2420 -510 2420 -600 {}
 N 2420 -480 2420 -510 {}
@@ -150,21 +151,23 @@ T {pulls VX up while SG is low,
 long so its VSG stays
 above VDD/2, replica MRX
 in kumra_leak} 2950 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2920 -230 0 0 {name=RSU[26:0] L=112.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2920 -260 0 0 {name=l13 lab=SU,rsu[25:0]}
-C {lab_pin.sym} 2920 -200 0 0 {name=l14 lab=rsu[25:0],VX}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2920 -230 0 0 {name=RSU[40:0] L=112.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2920 -260 0 0 {name=l13 lab=SU,rsu[39:0]}
+C {lab_pin.sym} 2920 -200 0 0 {name=l14 lab=rsu[39:0],VX}
 N 2900 -230 2800 -230 {}
 N 2800 -230 2800 280 {}
-T {27 segments, about 3 MOhm, hold
-the start-up current between
-0.3 and 0.55 uA at every corner} 2950 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -480 0 0 {name=MPL[1:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {41 segments, about 4.6 MOhm, hold
+the start-up current to 0.2 to 0.4 uA,
+so a cold core at 1.98 V is not
+driven far past its operating point} 2950 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -480 0 0 {name=MPL[5:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1520 -510 1520 -600 {}
 N 1520 -480 1520 -510 {}
 C {lab_pin.sym} 1480 -480 0 0 {name=l15 lab=VG}
 N 1520 -450 1520 -130 {}
 C {lab_wire.sym} 1600 -300 0 0 {name=l16 lab=QN}
-T {2 core units,
+T {6 core units: QN rises
+soon after QA falls;
 idle in operation} 1550 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -100 0 0 {name=MA L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1520 -70 1520 280 {}
