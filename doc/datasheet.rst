@@ -243,7 +243,8 @@ Curves
 ------
 
 Every curve is from ``make curves``: the macro with its drawn leaves
-extracted at the four corners of the lock, code 16 unless stated (run of 2026-12-23 at 765fa60).
+extracted at the five corners of the lock, code 16 unless stated (run of
+2026-12-24 on the circuit of 2919f1c).
 
 .. image:: curves/temperature.png
    :alt: trimmed output current against temperature
@@ -270,18 +271,19 @@ Start-up from 0 V at the 10 us and the 1 ms supply ramp.
    :alt: supply rejection against frequency
 
 Change of the output per volt on VDD, loads on a quiet supply. At 1 MHz the
-output moves by 18 to 29 % per volt, so 50 mV peak to peak of ripple
-modulates it by at most 0.72 % peak. The average shift that the ripple
-leaves, which the trim cannot remove, is 0.006 to 0.22 % at the four
-corners (CI run) and at most 0.26 % at the crossings (Crossings record).
+output moves by 39.5 % (skew) to 66.1 % (slow) per volt, so 50 mV peak to
+peak of ripple modulates it by at most 1.7 % peak. The average shift that
+the ripple leaves, which the trim cannot remove, is 0.09 to 0.31 % at the
+five corners, worst at slow (ripple_shift, CI run of 2026-12-24 at 2919f1c).
 
 .. image:: curves/rail.png
    :alt: other outputs while OUT0 is held at a rail
 
 OUT1 while OUT0 is held at 0 V (250 to 301 us) and at VDD (550 to 601 us),
 each through 1 kOhm. With OUT0 at 0 V its cascode's source collapses and
-kicks the shared gate and cascode lines, and the other three outputs fall
-by 9.2 % (tt) to 18.8 % (skew). They are back within 2 % of their earlier
-value 20.6 to 26.7 us after release. With OUT0 at VDD they move by 3.1 to
-7.5 % and are within 2 % as soon as it is released (benches/rail.sp, same
-run).
+kicks the shared gate and cascode lines: the other three outputs move by up
+to 27.9 % (tt) to 39.4 % (fast_res_high), most of it in spikes at the
+edges, and are back within 2 % of their earlier value 20.8 to 26.2 us after
+release. With OUT0 at VDD they move by up to 8.5 to 23.2 %, in spikes at
+the edges, and are within 2 % as soon as it is released (benches/rail.sp,
+same run).

@@ -156,6 +156,25 @@ dependence of the mirror. An NMOS of L = 20 um fails the model
 checks at the slow corner (negative Pclm), and L = 8 um passes at every
 corner.
 
+Leakage replicas in the macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The replicas bench of ``make curves`` trims the macro with its drawn leaves
+extracted at the fast corner and sweeps it hot twice: as built, and with
+kumra_leak left out of a copy of kumra_bias. Both trim to code 9. The
+largest change of any output from its 27 C, 1.8 V value is
+
+=====  =============  ================
+Temp   With replicas  Without replicas
+=====  =============  ================
+125 C  +1.19 %        +1.23 %
+150 C  +2.29 %        +2.49 %
+=====  =============  ================
+
+(run of 2026-12-24 on the circuit of 2919f1c). The replicas move the
+trimmed drift by 0.04 % at 125 C and 0.20 % at 150 C; the larger leakage of
+the switched-on units and of the mirror's drains is not compensated.
+
 Ports
 ~~~~~
 

@@ -1,6 +1,6 @@
 # Kumra
 
-Kumra is a 100 nA current reference with four cascoded NMOS sink outputs, in SKY130, for a battery-free RFID temperature tag glued to a power module. A current-mode bandgap core makes a temperature-stable current, a 5-bit PMOS bank scales it, and a weak-inversion NMOS mirror copies it to four outputs. The code is trimmed in production at 27 C and 1.8 V from two measurements of the LSB on each part. Cut-off replicas of the trim switches and of the idle start-up device return to IOUT and VX the leakage of those devices, which is a few tens of picoamperes at 125 C and moves the trimmed drift at 150 C by a few tenths of a percent (Trim bank and leakage compensation); the larger leakage of the switched-on units and of the mirror's drains is not compensated.
+Kumra is a 100 nA current reference with four cascoded NMOS sink outputs, in SKY130, for a battery-free RFID temperature tag glued to a power module. A current-mode bandgap core makes a temperature-stable current, a 5-bit PMOS bank scales it, and a weak-inversion NMOS mirror copies it to four outputs. The code is trimmed in production at 27 C and 1.8 V from two measurements of the LSB on each part. Cut-off replicas of the trim switches and of the idle start-up device return to IOUT and VX the leakage of those devices, which is a few tens of picoamperes at 125 C and moves the trimmed drift by 0.04 % at 125 C and 0.2 % at 150 C at the fast corner (Trim bank and leakage compensation, Leakage replicas in the macro); the larger leakage of the switched-on units and of the mirror's drains is not compensated.
 
 The whole reference is at transistor level: six leaf cells as xschem schematics, with hand-written SPICE above them, all six drawn in Magic (Layout, in doc/). The macro kumra places the drawn bias generator kumra_bias and the drawn output mirror kumra_mirror with every pin on its edge, 588.2 um x 145.3 um (0.085 mm2), and Magic writes its LEF view. Every row is simulated on the extracted leaves, and the macro's compliance on its flat extraction.
 
