@@ -82,45 +82,62 @@ sky130_fd_pr__pfet_01v8, W = 4 um, L = 2 um, from VDD) in every bench.
 Electrical characteristics
 --------------------------
 
-Figures from ``signoff run`` of both configurations in the clean CI run of
-2026-12-23 at 6f2868e, over the four corners of the lock: tt (1.8 V, 27 C),
-slow (ss, 1.62 V, -20 C, resistors and capacitors high), fast (ff, 1.98 V,
-125 C, low) and skew (fs, 1.62 V, 125 C, low). The five drawn leaves are
-simulated from their extraction and kumra_mirror from its schematic, with
-estimated wire loads on the top's own nets. Temperature and supply are swept
-where the conditions say so. Mismatch figures are over 30 samples a corner.
+Figures from ``signoff run`` of the three configurations in the clean CI
+run of 2026-12-24 at 2919f1c, over the five corners of the lock: tt (1.8 V,
+27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high), fast (ff,
+1.98 V, 125 C, low), skew (fs, 1.62 V, 125 C, low) and fast_res_high (ff,
+1.98 V, 125 C, high). The five drawn leaves are simulated from their
+extraction and kumra_mirror from its schematic, with estimated wire loads on
+the top's own nets; kumra_bias and the macro kumra are also simulated from
+their flat extraction. Temperature and supply are swept where the
+conditions say so. Mismatch figures are over 30 samples a corner.
 
 =====================================  ===========================  ========  ========  ========  ======
 Parameter                              Conditions                   Min       Typ       Max       Unit
 =====================================  ===========================  ========  ========  ========  ======
-Output current, untrimmed              code 16, tt                            101.6               nA
-Output current, untrimmed              code 16, every corner        91.3                121.6     nA
-Output current after trim              27 C, 1.8 V, mismatch        98.25               101.42    nA
-LSB                                    27 C, 1.8 V, mismatch        1.56                2.24      nA
-Trim range to spare, below 100 nA      code 0, mismatch             5.9                           LSB
-Trim range to spare, above 100 nA      code 31, mismatch            5.0                           LSB
-Drift after trim                       -20 to 125 C, 1.62 to        -1.19               +1.81     %
+Output current, untrimmed              code 16, tt                            103.6               nA
+Output current, untrimmed              code 16, every corner        89.7                124.1     nA
+Output current after trim              27 C, 1.8 V, mismatch        97.94               101.62    nA
+LSB                                    27 C, 1.8 V, mismatch        1.68                2.61      nA
+Trim range to spare, below 100 nA      code 0, mismatch             3.98                          LSB
+Trim range to spare, above 100 nA      code 31, mismatch            3.92                          LSB
+Drift after trim                       -20 to 125 C, 1.62 to        -1.22               +1.86     %
                                        1.98 V, against 27 C, 1.8 V
-Supply current, outputs excluded       code 16, tt                            484.5               nA
-Output current change                  0.3 to 1.4 V                                     0.45      %
-Start-up time                          10 us ramp                                       73.7      us
-Start-up time, flat extraction         10 us ramp, kumra_bias                           73.7      us
+Supply current, outputs excluded       code 16, tt                            533.8               nA
+Output current change                  0.3 to 1.4 V                                     0.29      %
+Output current change                  0.3 to 1.4 V, flat                               0.29      %
+                                       extraction of the macro
+Start-up time                          10 us ramp                                       88.6      us
+Start-up time                          10 us ramp, flat                                 87.2      us
+                                       extraction of kumra_bias
 Start-up time                          1 ms ramp                                        0         us
-Brown-out recovery                     dips to 0.4 to 1.2 V, step   57.0                59.8      us
+Brown-out recovery                     dips of 50 us with 10 us     50.3                87.0      us
+                                       edges to 0.4 to 1.2 V; step
                                        1.62 to 1.98 V
-Output change after brown-out                                                           0.35      %
-Average shift under supply ripple      50 mV pp, 1 MHz              0.006               0.22      %
-OTA loop phase margin                  -20, 27, 125 C, codes 0, 31  67.1                          deg
-OTA input pair drain-source voltage    code 16                      107                           mV
-Start-up drive in the dead zone        VSG over VDD, mismatch       0.755                         
-Start-up comparator trip, sigma        slow, mismatch                                   3.5       mV
-Model against transistors              -10 to 115 C, code 16                            0.16      %
+Brown-out recovery                     the same, tt, slow and fast  53.9                80.3      us
+                                       at -20 C and 1.98 V
+Recovery from an overdriven core       supply up                    19.0                70.3      us
+Recovery from an overdriven core       tt, slow and fast at -20 C   68.9                78.1      us
+                                       and 1.98 V
+Output change after brown-out                                                           0.41      %
+Average shift under supply ripple      50 mV pp, 1 MHz              0.09                0.31      %
+OTA loop phase margin                  -20, 27, 125 C, codes 0, 31  68.8                          deg
+OTA input pair drain-source voltage    code 16                      106                           mV
+Start-up drive in the dead zone        VSG over VDD, mismatch       0.807
+Start-up comparator trip, sigma        slow, mismatch                                   3.73      mV
+Start-up comparator re-arm             slow, skew, fast_res_high,                       33.1      us
+                                       mismatch
+Model against transistors              -10 to 115 C, codes 0, 16                        0.21      %
+                                       and 31
 =====================================  ===========================  ========  ========  ========  ======
 
 The start-up time counts from the supply reaching 1.62 V; with the 1 ms ramp
 every output is settled by then. The brown-out recovery counts from the
 supply regaining 1.62 V, or from the step's edge, until every output stays
-within 2 % of its final value.
+within 2 % of its final value; each dip lasts 50 us between 10 us edges. The
+recovery from an overdriven core starts with VX at VDD, VG at 0 V and the
+supply up, and counts from the start-up's first firing. The worst start-up
+time is at fast_res_high; at the slow corner it is 73.7 us.
 
 Trim procedure
 --------------
@@ -159,8 +176,8 @@ tilt that it gives the PTAT part over temperature.
 After trim, all four outputs of all 1,000 samples lie within 97 to 103 nA.
 The error sigma is 0.64 to 0.81 % a corner and the extremes are -2.64 % and
 +2.31 % (skew). The drift after trim, against each output's own 27 C,
-1.8 V value, is +1.81 % and -1.19 % at worst without mismatch (skew,
-1.62 V, CI run) and +3.11 % and -1.75 % over 20 mismatch samples at the fast
+1.8 V value, is +1.86 % and -1.22 % at worst without mismatch (skew and
+fast_res_high, 1.62 V, CI run of 2026-12-24) and +3.11 % and -1.75 % over 20 mismatch samples at the fast
 and skew corners (Crossings record).
 
 ========================================  ==========  ============================
@@ -176,7 +193,7 @@ Total                                     2.8 %       -2.64 to +2.31 % over 1,00
 ========================================  ==========  ============================
 Drift after trim, -20 to 125 C            Plan        As built
 ========================================  ==========  ============================
-Curvature, resistor tc2, supply, leakage  2.2 %       +1.81 / -1.19 %
+Curvature, resistor tc2, supply, leakage  2.2 %       +1.86 / -1.22 %
 Tilt from the OTA offset, 3 sigma         1.4 %       +3.11 / -1.75 % in all
 Total                                     3.6 %       +3.11 / -1.75 %
 ========================================  ==========  ============================
@@ -217,27 +234,45 @@ codes 0 and 31 to code 16 over temperature. The bench then compares the
 model with the transistors at -10, 15, 40, 75, 100 and 115 C, none of them
 used by the fit, at codes 0, 16 and 31 and the corner's supply.
 
-=========  ========  ========  ========  ========  ========  ========  ========  ========  =========
-Corner     iptat     ictat     kptat     kvbe      tcr1      tcr2      base      ksup      kout
-           (nA)      (nA)      (1/K)     (1/K)     (1/K)     (1/K2)              (1/V)     (1/V)
-=========  ========  ========  ========  ========  ========  ========  ========  ========  =========
-tt         61.39     40.16     3.477e-3  3.506e-3  5.61e-4   1.19e-6   38.79     6.70e-3   1.76e-3
-slow       55.70     36.54     3.426e-3  3.493e-3  5.46e-4   1.49e-6   38.79     6.11e-3   1.57e-3
-fast       69.67     45.44     3.565e-3  3.516e-3  5.91e-4   6.4e-7    38.79     7.45e-3   1.99e-3
-skew       72.15     47.14     3.618e-3  3.500e-3  6.09e-4   2.8e-7    38.66     7.42e-3   1.42e-3
-=========  ========  ========  ========  ========  ========  ========  ========  ========  =========
+Fitted by the model bench in the clean CI run of 2026-12-24 at 2919f1c
+(each corner's card is written to kumra_model.spice in the bench's run
+folder):
 
-vout_ref is 0.82 to 0.86 V, the output voltage that the front-end device
-sets at 27 C, and the four gains are 1 at every corner without mismatch.
-Against the transistors the model is within 0.019 % (tt), 0.091 % (slow),
-0.159 % (fast) and 0.155 % (skew). Over every code from 0 to 31, -20 to
-125 C and 1.62 to 1.98 V, each code against its own 27 C, 1.8 V value, the
-model drifts by +0.47 to +1.75 % and -1.16 to -1.19 %, inside the project's
-row of ±5 %. On the same six temperatures the model's operating points took
-5.5 to 6.0 ms and the transistors' 3.1 to 5.3 s, so the model is 520 to 930
-times faster (all from the same CI run). With R2A and R2B at half length, a
-planted fault, the fitted model carries a fall of 10.7 % (tt) and 10.3 %
-(fast) in signoff sim runs of the patched copy, and the drift row fails.
+=============  ========  ========  ========  ========  ========  ========  ========  ========  ========
+Corner         iptat     ictat     kptat     kvbe      tcr1      tcr2      base      ksup      kout
+               (nA)      (nA)      (1/K)     (1/K)     (1/K)     (1/K2)              (1/V)     (1/V)
+=============  ========  ========  ========  ========  ========  ========  ========  ========  ========
+tt             62.62     40.96     3.469e-3  3.506e-3  5.54e-4   1.20e-6   33.69     6.50e-3   1.61e-3
+slow           56.82     37.27     3.421e-3  3.493e-3  5.41e-4   1.47e-6   33.69     5.95e-3   1.46e-3
+fast           71.06     46.35     3.551e-3  3.516e-3  5.81e-4   7.06e-7   33.69     7.21e-3   1.79e-3
+skew           73.60     48.09     3.615e-3  3.501e-3  6.05e-4   2.52e-7   33.57     7.30e-3   1.32e-3
+fast_res_high  53.41     34.77     3.573e-3  3.506e-3  6.03e-4   4.90e-7   33.70     7.21e-3   2.00e-3
+=============  ========  ========  ========  ========  ========  ========  ========  ========  ========
+
+=============  ========  ==========  ==========  ==========
+Corner         ksw       leak_on     leak_off    vout_ref
+               (1/K)     (pA)        (pA)        (V)
+=============  ========  ==========  ==========  ==========
+tt             8.07e-5   -4.75       -46.06      0.828
+slow           7.85e-5   -4.06       -42.81      0.822
+fast           8.21e-5   -5.74       -50.89      0.832
+skew           6.86e-5   -4.94       -49.38      0.859
+fast_res_high  8.48e-5   -4.58       -44.33      0.849
+=============  ========  ==========  ==========  ==========
+
+The four gains are 1 at every corner without mismatch. At tt, 27 C, 1.8 V
+and code 16 the model gives iptat + ictat = 103.58 nA, and the func bench
+103.61 nA on the transistors. Against the transistors, at codes 0, 16 and 31, the model is within
+0.073 % (tt), 0.127 % (slow), 0.136 % (fast), 0.166 % (skew) and 0.206 %
+(fast_res_high). Over every code from 0 to 31, -20 to 125 C and 1.62 to
+1.98 V, each code against its own 27 C, 1.8 V value, the model drifts by
++0.54 to +1.97 % and -1.21 to -1.26 %, inside the project's row of ±5 %.
+For the three codes at the six check temperatures the model's operating
+points took 14 to 15 ms and the transistors' 29 to 42 s, so the model is
+about 1,950 to 2,780 times faster (all from the same CI run). With R2A and R2B
+at half length, a planted fault, the fitted model carries a fall of 9.8 to
+11.1 % over the five corners in the same CI run's fault check, and the
+drift row fails.
 
 Curves
 ------

@@ -27,32 +27,37 @@ The whole reference is at transistor level: six leaf cells as xschem schematics,
 
 ## Results
 
-From the clean `.ci/run` of 2026-12-23 at 6f2868e: `signoff run signoff/kumra.toml` gave SIGNOFF PASS, with the five drawn leaves simulated from their extraction and kumra_mirror from its schematic (signoff's table labels every row "on the schematic", because the top's own wiring is an estimated load). Corners: tt, slow (ss, 1.62 V, -20 C, resistors and capacitors high), fast (ff, 1.98 V, 125 C, low) and skew (fs, 1.62 V, 125 C, low).
+From the clean `.ci/run` of 2026-12-24 at 2919f1c: `signoff run signoff/kumra.toml` gave SIGNOFF OPEN, with every row met but the project's start-up design target, which is on the pending list; the five drawn leaves are simulated from their extraction and kumra_mirror from its schematic (signoff's values list labels every run "configured", since each cell's view is set in the configuration and the top's own wiring is an estimated load). Corners: tt, slow (ss, 1.62 V, -20 C, resistors and capacitors high), fast (ff, 1.98 V, 125 C, low), skew (fs, 1.62 V, 125 C, low) and fast_res_high (ff, 1.98 V, 125 C, high).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| func_typical_low, func_typical_high | 95 to 105 nA | 101.6 nA | tt | extracted | met |
-| func_corners_low, func_corners_high | 70 to 130 nA | 91.3 to 121.6 nA | slow, skew | extracted | met |
-| supply_current, supply_current_stretch | at most 1000 (700) nA | 484.5 nA | tt | extracted | met |
-| trim_accuracy_low, _high, 30 samples | 97 to 103 nA | 98.25 to 101.42 nA | tt, slow | extracted | met |
-| trim_range_low, _high, 30 samples | at least 1 LSB | 5.0 LSB | slow | extracted | met |
-| drift_high, drift_low (and stretch) | within ±5 (±3) % | +1.81, -1.19 % | skew, 1.62 V | extracted | met |
-| output_compliance | at most 1 % | 0.45 % | fast, -20 C | extracted | met |
-| phase_margin, phase_margin_design (project) | at least 55 (62) deg | 67.1 deg | fast, -20 C, code 0 | extracted | met |
-| startup_time, startup_time_design (project) | at most 100 (75) us | 73.7 us | slow, 10 us ramp | extracted | met |
-| model_agreement | at most 1 % | 0.16 % | fast | model against extracted | met |
-| model_drift_high, model_drift_low (project) | within ±5 % | +1.75, -1.19 % | skew, fast | model | met |
-| pair_headroom (project) | at least 100 mV | 107 mV | skew | extracted | met |
-| ripple_shift (project) | at most 0.5 % | 0.22 % | skew | extracted | met |
-| startup_dead_zone_drive (project), 30 samples | at least 0.5 of VDD | 0.755 | slow | extracted | met |
-| startup_trip_spread (project), 30 samples | sigma at most 4.8 mV | 3.51 mV | slow | extracted | met |
-| brownout_recovery (project) | at most 100 us | 59.8 us | fast | extracted | met |
-| brownout_shift (project) | at most 2 % | 0.35 % | fast | extracted | met |
-| startup mismatch and final-current rows (project) | see signoff/kumra.toml | 83.4 to 121.5 nA | slow, skew | extracted | met |
+| func_typical_low, func_typical_high | 95 to 105 nA | 103.6 nA | tt | extracted | met |
+| func_corners_low, func_corners_high | 70 to 130 nA | 89.7 to 124.1 nA | fast_res_high, skew | extracted | met |
+| supply_current, supply_current_stretch | at most 1000 (700) nA | 533.8 nA | tt | extracted | met |
+| trim_accuracy_low, _high, 30 samples, and the project's trim_accuracy_*_corners | 97 to 103 nA | 97.94 to 101.62 nA | fast, skew | extracted | met |
+| trim_range_low, _high, 30 samples, and the project's trim_range_*_corners | at least 1 LSB | 3.92 LSB | fast_res_high | extracted | met |
+| drift_high, drift_low (and stretch) | within ±5 (±3) % | +1.86, -1.22 % | skew, fast_res_high, 1.62 V | extracted | met |
+| drift_code0_*, drift_code31_* (project) | within ±5 % | +2.06, -1.29 % | skew, 1.62 V | extracted | met |
+| output_compliance | at most 1 % | 0.29 % | fast_res_high, -20 C | extracted | met |
+| phase_margin, phase_margin_design (project) | at least 55 (62) deg | 68.8 deg | fast, -20 C, code 0 | extracted | met |
+| startup_time | at most 100 us | 88.6 us | fast_res_high, 10 us ramp | extracted | met |
+| startup_time_design (project) | at most 75 us | 88.6 us | fast_res_high, 10 us ramp | extracted | pending |
+| model_agreement | at most 1 % | 0.21 % | fast_res_high | model against extracted | met |
+| model_drift_high, model_drift_low (project) | within ±5 % | +1.97, -1.26 % | skew, fast | model | met |
+| pair_headroom (project) | at least 100 mV | 106 mV | skew | extracted | met |
+| ripple_shift (project) | at most 0.5 % | 0.31 % | slow | extracted | met |
+| startup_dead_zone_drive (project), 30 samples | at least 0.5 of VDD | 0.807 | skew | extracted | met |
+| startup_trip_spread (project), 30 samples | sigma at most 4.8 mV | 3.73 mV | slow | extracted | met |
+| startup_rearm, startup_rearm_mismatch (project) | at most 50 us | 33.1 us | fast_res_high, sample 15 | extracted | met |
+| brownout_recovery (project), dips of 50 us with 10 us edges to 0.4 to 1.2 V and a 1.62 to 1.98 V step | at most 100 us | 87.0 us | slow | extracted | met |
+| brownout_recovery_cold (project), the same at tt, slow and fast | at most 100 us | 80.3 us | slow, -20 C, 1.98 V | extracted | met |
+| overdrive_recovery, overdrive_recovery_cold (project) | at most 100 us | 78.1 us | slow, -20 C, 1.98 V | extracted | met |
+| brownout_shift (project) | at most 2 % | 0.41 % | fast_res_high | extracted | met |
+| startup mismatch and final-current rows (project) | see signoff/kumra.toml | 79.0 us; 85.0 to 124.0 nA | slow, fast_res_high, skew | extracted | met |
 
-The four planted faults were caught: the output mirror at half width (func_typical_low), R2A and R2B at half length (model_drift_low), and the trim procedure's LSB over 8 codes and code step with the wrong sign (the tcltests of `make test`). `signoff run signoff/kumra_bias.toml` (the drawn block) gave SIGNOFF PASS: DRC clean, LVS match, bias_startup_time 73.7 us at worst (slow, 10 us ramp) on the flat extraction, and the planted missing via in R1's chain caught by LVS.
+The four planted faults were caught: the output mirror at half width (func_typical_low, 51.5 nA), R2A and R2B at half length (model_drift_low, -11.1 %), and the trim procedure's LSB over 8 codes and code step with the wrong sign (the tcltests of `make test`). `signoff run signoff/kumra_bias.toml` (the drawn block) gave SIGNOFF PASS: DRC clean, LVS match, bias_startup_time 87.2 us at worst (fast_res_high, 10 us ramp) on the flat extraction, and the planted missing via in R1's chain caught by LVS. `signoff run signoff/kumra_macro.toml` (the drawn macro) gave SIGNOFF PASS: DRC clean, LVS match, the LEF view's pins and size, macro_output_compliance 0.29 % on the flat extraction, and the planted missing via on OUT2 caught by LVS.
 
-Outside CI: `make yield` put all 800 samples (200 at each corner) within 97 to 103 nA after trim (doc/yield.rst), and `make crossings` met every row at the eleven crossings but one: start-up reaches 86.3 us against the project's 75 us at four hot crossings (doc/crossings.rst), which stays in `signoff/pending` with its three recorded attempts. `make check` prints that list.
+Outside CI: `make yield` put all 1,000 samples (200 at each of the five corners) within 97 to 103 nA after trim (Trim yield, run of 2026-12-23 at 8cd5d30, before the start-up's repair for the cold brown-out), and `make crossings` met every row at the eleven crossings but one: start-up reaches 86.3 us against the project's 75 us at four hot crossings (Crossings record, run of 2026-12-23 at 765fa60, an earlier circuit), which stays in `signoff/pending` with its three recorded attempts. `make check` prints that list.
 
 ## Model
 
@@ -70,7 +75,7 @@ make yield      # the production trim over 200 mismatch samples a corner, record
 make curves     # the datasheet's curves and pictures, under doc/curves, and the replicas' contribution
 ```
 
-`make check` is the test command, and `.ci/run` calls it on a fresh machine after installing what it uses. A clean `.ci/run` took 620 s on the 8-core development machine with nothing else running, 2026-12-23 at 0160161 (SIGNOFF PASS for both configurations). It used about 69 CPU minutes, so a 2-core machine should need about 35 minutes, above the 30 minutes that CI aims at. That 2-core time is an estimate and has not been run.
+`make check` is the test command, and `.ci/run` calls it on a fresh machine after installing what it uses. A clean `.ci/run` took 1982 s on the 8-core development machine with nothing else running, 2026-12-24 at 2919f1c (SIGNOFF OPEN for kumra with the start-up design target pending, SIGNOFF PASS for kumra_bias and kumra_macro). It used about 214 CPU minutes, so a 2-core machine should need about 110 minutes, above the 30 minutes that CI aims at. That 2-core time is an estimate and has not been run.
 
 The project needs:
 
